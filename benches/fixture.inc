@@ -1,0 +1,30 @@
+* ==============================================================================
+* fixture.inc    supplies, clock, input network and loads
+* ==============================================================================
+
+.include ../circuits/mooringhold.sp
+.include ../build/rtl/sequencer.sp
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and references
+VDD  vdd  0 {vdd}
+VDDL vddl 0 {vddl}
+VCM  vcm  0 {vcm}
+
+* clock through a kit inverter, 100 ps edges
+VCKB clkb 0 PULSE({vddl} 0 {tclk} 100p 100p {duty*10n-100p} 10n)
+XCKI clk clkb vddl 0 sg13g2_inv_1
+
+* reset released at trel
+VRSTN rst_n 0 PWL(0 0 {trel} 0 {trel+100p} {vddl})
+
+* differential input from v(vdiff), 50 ohm a side
+BSRCP srcp 0 V={vcm}+v(vdiff)/2
+BSRCN srcn 0 V={vcm}-v(vdiff)/2
+RSRCP srcp inp 50
+RSRCN srcn inn 50
+
+* sampler with 1 pF loads
+XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold
+CLOADP outp 0 1p
+CLOADN outn 0 1p

@@ -1,0 +1,35 @@
+* settle: full-scale steps between consecutive channels
+* ==============================================================================
+* settle.sp      mux settling after a full-scale step
+* ==============================================================================
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+.param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.5
+.param tclk=1n trel=25n
+
+.include fixture.inc
+
+* alternating +-0.5 V each window for twelve slots, then +0.5 V
+VDIFF vdiff 0 PWL(0 0.5 61.6n 0.5 61.7n -0.5 71.6n -0.5 71.7n 0.5 81.6n 0.5 81.7n -0.5 91.6n -0.5 91.7n 0.5 101.6n 0.5 101.7n -0.5 111.6n -0.5 111.7n 0.5 121.6n 0.5 121.7n -0.5 131.6n -0.5 131.7n 0.5 141.6n 0.5 141.7n -0.5 151.6n -0.5 151.7n 0.5 161.6n 0.5 161.7n -0.5 171.6n -0.5 171.7n 0.5)
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
++ v(xdut.in0) v(xdut.in1) v(xdut.in2) v(xdut.in3)
++ v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
++ v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
++ v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
+tran 50p 330n
+linearize
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata settle.dat vin vout v(chan0) v(chan1) v(xdut.in0) v(xdut.in1) v(xdut.in2) v(xdut.in3) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
+.endc
+.end

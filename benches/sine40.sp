@@ -1,0 +1,37 @@
+* sine40: 40 MHz sine after two DC levels
+* ==============================================================================
+* sine40.sp      gain at 40 MHz against DC
+* ==============================================================================
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+.param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.5
+.param tclk=1n trel=25n
+
+.include fixture.inc
+
+* +0.4 V and -0.4 V for six slots each, then a 0.4 V 40 MHz sine
+VDC vdc 0 PWL(0 0.4 120.5n 0.4 120.6n -0.4 180.5n -0.4 180.6n 0)
+VSINE vsine 0 SIN(0 0.4 40meg 180.6n)
+BDIFF vdiff 0 V=v(vdc)+v(vsine)
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
++ v(xdut.in0) v(xdut.in1) v(xdut.in2) v(xdut.in3)
++ v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
++ v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
++ v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
+tran 50p 510n
+linearize
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata sine40.dat vin vout v(chan0) v(chan1) v(xdut.in0) v(xdut.in1) v(xdut.in2) v(xdut.in3) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
+.endc
+.end

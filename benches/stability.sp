@@ -1,0 +1,161 @@
+* stability: booster loop gains by Tian probe
+* ==============================================================================
+* stability.sp   phase margin of every booster loop
+* ==============================================================================
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+.include ../circuits/booster.sp
+.include ../circuits/cmsource.sp
+.include ../circuits/levels.sp
+.include ../circuits/bias.sp
+
+.options method=gear reltol=1e-4
+.param vdd=3.3 vcm=1.5 vheld=1.75
+.param loop=1 inject=0
+
+* supplies and references
+VDD vdd 0 {vdd}
+VCM vcm 0 {vcm}
+VHLD held 0 {vheld}
+
+* The probe has to sit between a booster and its cascode gate, which are one
+* net inside gm and bias, so each loop is rebuilt here from the booster cell
+* and the device lines of gm.sp and bias.sp. Keep the two in step.
+
+* ------------------------------------------------------------------------------
+* bias with the common-mode replica loop opened
+* ------------------------------------------------------------------------------
+XBIAS vdd 0 vcm nb pb pcmb vds bias
+XRP pcm pcm vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=2.5p ad=2.5p ps=11u pd=11u
+XRC pcm rgl rx 0 sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
+XRT rx vcm 0 0 sg13_hv_nmos w=0.8u l=1.2u ng=1 as=0.4p ad=0.4p ps=2.6u pd=2.6u
+XBR vdd 0 vds rx rgo nb booster
+XCRG rgo 0 cap_cmim w=14u l=14u
+VPR rgo rgl dc 0 ac {(loop == 3) * (1 - inject)}
+IPR 0 rgo dc 0 ac {(loop == 3) * inject}
+
+* pcm loads
+XCM vdd pcm zp zn cmsource
+XLEV vdd 0 vcm nb vds pcm vhn vlp vrst levels
+XPSP held vlp zp vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12u ad=10u ps=48u pd=42u
+XPSN held vlp zn vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12u ad=10u ps=48u pd=42u
+IHN vhn 0 25u
+ILP vdd vlp 30u
+
+* ------------------------------------------------------------------------------
+* transconductor sides at the ends of full scale, 50 ohm sources
+* ------------------------------------------------------------------------------
+VINP srcp 0 {vcm + 0.25}
+VINN srcn 0 {vcm - 0.25}
+RINP srcp inp 50
+RINN srcn inn 50
+
+* high-current side
+XTP xp inp 0 0 sg13_hv_nmos w=8u l=1.2u ng=10 as=2.4p ad=2p ps=15.6u pd=13u
+XCP yp gpl xp 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=10p ad=5p ps=42u pd=21u
+XBP vdd 0 vds xp gpo nb booster
+XCGP gpo 0 cap_cmim w=6.5u l=6.5u
+VPP gpo gpl dc 0 ac {(loop == 1) * (1 - inject)}
+IPP 0 gpo dc 0 ac {(loop == 1) * inject}
+XNSP held vhn yp 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=6u ad=10u ps=26u pd=21u
+CYP yp 0 40f   $ estimate: yp wiring to four cells
+
+* low-current side
+XTN xn inn 0 0 sg13_hv_nmos w=8u l=1.2u ng=10 as=2.4p ad=2p ps=15.6u pd=13u
+XCN yn gnl xn 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=10p ad=5p ps=42u pd=21u
+XBN vdd 0 vds xn gno nb booster
+XCGN gno 0 cap_cmim w=6.5u l=6.5u
+VPN gno gnl dc 0 ac {(loop == 2) * (1 - inject)}
+IPN 0 gno dc 0 ac {(loop == 2) * inject}
+XNSN held vhn yn 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=6u ad=10u ps=26u pd=21u
+CYN yn 0 40f   $ estimate: yn wiring to four cells
+
+.control
+set num_threads=1
+let pm_deg = -999
+let worst = 0
+foreach loop 1 2 3
+  alterparam loop=$loop
+  alterparam inject=0
+  reset
+  ac dec 20 10 100g
+  set vplot = $curplot
+  alterparam inject=1
+  reset
+  ac dec 20 10 100g
+  set iplot = $curplot
+
+  * probe node and probe source of this loop
+  if $loop = 1
+    let va = {$vplot}.v(gpo)
+    let ia = {$vplot}.i(vpp)
+    let vb = {$iplot}.v(gpo)
+    let ib = {$iplot}.i(vpp)
+  end
+  if $loop = 2
+    let va = {$vplot}.v(gno)
+    let ia = {$vplot}.i(vpn)
+    let vb = {$iplot}.v(gno)
+    let ib = {$iplot}.i(vpn)
+  end
+  if $loop = 3
+    let va = {$vplot}.v(rgo)
+    let ia = {$vplot}.i(vpr)
+    let vb = {$iplot}.v(rgo)
+    let ib = {$iplot}.i(vpr)
+  end
+
+  * Tian double injection
+  let loopgain = -1 / (1 - 1 / (2 * (ia * vb - va * ib) + va + ib))
+  let gain_db = db(loopgain)
+  let phase_deg = cph(loopgain) * 180 / pi
+
+  * first unity crossing, fails when the loop starts below unity or never falls
+  let pm = -999
+  let ugf = 0
+  let n = length(gain_db)
+  let k = 1
+  if gain_db[0] > 0
+    while k < n
+      if gain_db[k] <= 0
+        let f1 = real(frequency[k - 1])
+        let f2 = real(frequency[k])
+        let s = gain_db[k - 1] / (gain_db[k - 1] - gain_db[k])
+        let ugf = f1 * (f2 / f1) ^ s
+        let pm = 180 + phase_deg[k - 1] + s * (phase_deg[k] - phase_deg[k - 1])
+        let k = n
+      end
+      let k = k + 1
+    end
+  end
+  let dc_db = gain_db[0]
+  if $loop = 1
+    let pm_gm_high_deg = pm
+    let ugf_gm_high_mhz = ugf / 1e6
+    let dc_gm_high_db = dc_db
+    print pm_gm_high_deg ugf_gm_high_mhz dc_gm_high_db
+  end
+  if $loop = 2
+    let pm_gm_low_deg = pm
+    let ugf_gm_low_mhz = ugf / 1e6
+    let dc_gm_low_db = dc_db
+    print pm_gm_low_deg ugf_gm_low_mhz dc_gm_low_db
+  end
+  if $loop = 3
+    let pm_replica_deg = pm
+    let ugf_replica_mhz = ugf / 1e6
+    let dc_replica_db = dc_db
+    print pm_replica_deg ugf_replica_mhz dc_replica_db
+  end
+  if worst = 0 | pm < pm_deg
+    let pm_deg = pm
+    let worst = 1
+  end
+end
+print pm_deg
+.endc
+
+.end

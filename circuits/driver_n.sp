@@ -1,0 +1,33 @@
+* ==============================================================================
+* driver_n.sp        N-steer switch driver, vss to vhn
+* ==============================================================================
+
+.subckt driver_n vddl vdd vss in vhi vlo out
+
+* input complement
+XMI1  inb  in   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMI2  inb  in   vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=5u pd=5u                 $ complement for XMB, fanout of one
+
+* level shifter
+XMA   a    in   vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=2p ad=2p ps=9u pd=9u                 $ pulls qb down against XMPA in 0.13 ns at tt, 0.29 ns at ss -40 C 3.6 V (shifter table)
+XMB   b    inb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=2p ad=2p ps=9u pd=9u
+XMCA  qb   vddl a    vss  sg13_hv_nmos w=20u l=0.45u ng=2 as=10p ad=5p ps=42u pd=21u             $ gate at vddl keeps the thin oxide under vddl, 20 um still flips at 1.08 V against 3.6 V
+XMCB  q    vddl b    vss  sg13_hv_nmos w=20u l=0.45u ng=2 as=10p ad=5p ps=42u pd=21u
+XMPA  qb   q    vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u             $ weak latch, qb rises 0.4 ns later than it falls (shifter table, tt)
+XMPB  q    qb   vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+
+* The turn-on edge comes from the fast, contested fall of qb and the turn-off
+* edge from its slow latch rise, so the switch turns off about 0.3 ns after
+* the next cell's switch turns on.
+
+* buffers
+XMN1  d1   qb   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMP1  d1   qb   vdd  vdd  sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u                 $ light load on qb, slow fall widens the overlap
+XMN2  d2   d1   vss  vss  sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+XMP2  d2   d1   vdd  vdd  sg13_hv_pmos w=16u l=0.45u ng=2 as=8p ad=4p ps=34u pd=17u              $ fanout 5 into the output gates
+
+* output inverter
+XMN3  out  d2   vlo  vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u                 $ turn-off edge, 0.3 ns after the next cell's turn-on at tt
+XMP3  out  d2   vhi  vhi  sg13_hv_pmos w=80u l=0.45u ng=8 as=25p ad=20p ps=105u pd=84u           $ turn-on with only vhn - Vtp of drive, 0.12 ns into 0.1 pF (vss_vhn table, 64 um)
+
+.ends driver_n

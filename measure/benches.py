@@ -1,0 +1,182 @@
+# ==============================================================================
+# benches.py         figures of each transient bench
+# ==============================================================================
+"""Each function takes a table and the bench's timing, and returns {figure: value}."""
+
+import math
+
+import numpy as np
+
+from . import fit, timing
+from .table import MeasureError
+
+NOMINAL_HELD_CM = 1.75
+
+
+def _samples(table, start, stop, steps=False):
+    found = timing.read_out(table, timing.in_span(timing.windows(table), start, stop))
+    good = [sample for sample in found if sample.chan_ok and math.isfinite(sample.out)]
+    return (good if steps else timing.without_steps(good)), found
+
+
+def _channels(samples):
+    channels = {}
+    for sample in samples:
+        x, y = channels.setdefault(sample.cell, ([], []))
+        x.append(sample.mean_in)
+        y.append(sample.out)
+    return channels
+
+
+def _handover_swing(table, name, edges):
+    """Largest move of a node within 1 ns of each window edge, from its level 1.5 ns before."""
+    worst = 0.0
+    for edge in edges:
+        before = timing.value_at(table, name, edge - 1.5e-9)
+        inside = (table["time"] > edge - 1e-9) & (table["time"] < edge + 1e-9)
+        if np.any(inside):
+            worst = max(worst, float(np.max(np.abs(table[name][inside] - before))))
+    return worst
+
+
+def _cycle_ripple(table, name, start, stop, cycle=40e-9):
+    worst, begin = 0.0, start
+    while begin + cycle <= stop:
+        inside = (table["time"] >= begin) & (table["time"] < begin + cycle)
+        worst = max(worst, float(np.ptp(table[name][inside])))
+        begin += cycle
+    return worst
+
+
+def ramp(table, start, slots, slot=10e-9):
+    stop = start + slots * slot
+    good, found = _samples(table, start, stop)
+    x = [sample.mean_in for sample in good]
+    y = [sample.out for sample in good]
+    figures = {"fn_samples": len(found), "fn_bad_samples": fit.bad_samples(x, y, slots)}
+    channels = _channels(good)
+    if len(channels) < timing.CELLS:
+        raise MeasureError(f"only channels {sorted(channels)} were read out")
+    figures["inl_pct"] = fit.inl_pct(channels)
+    figures["ch_offset_max_pct"], figures["ch_gain_max_pct"] = fit.channel_spread(channels)
+    figures["gain"] = fit.line(x, y)[0]
+    cms = [sample.held_cm for sample in good if math.isfinite(sample.held_cm)]
+    if cms:
+        figures["cm_dev_mv"] = 1e3 * max(abs(cm - NOMINAL_HELD_CM) for cm in cms)
+        figures["held_cm_v"] = float(np.mean(cms))
+    edges = [sample.start for sample in found]
+    for name in ("yp", "yn", "zp", "zn"):
+        if name in table:
+            figures[f"{name}_handover_mv"] = 1e3 * _handover_swing(table, name, edges)
+    if "yp" in table and "yn" in table:
+        inside = (table["time"] > start) & (table["time"] < stop)
+        figures["y_min_v"] = float(min(np.min(table["yp"][inside]), np.min(table["yn"][inside])))
+    if "zp" in table and "vdd" in table:
+        inside = (table["time"] > start) & (table["time"] < stop)
+        figures["vdd_z_min_v"] = float(min(np.min(table["vdd"][inside] - table[name][inside]) for name in ("zp", "zn")))
+    for name in ("vhn", "vlp", "vrst"):
+        if name in table:
+            figures[f"{name}_ripple_mv"] = 1e3 * _cycle_ripple(table, name, start, stop)
+    return figures
+
+
+def sine40(table, dc_start, dc_slots, sine_start, sine_slots, frequency=40e6, slot=10e-9):
+    """DC gain of each channel from a +level, -level segment, then the sine amplitude through the same gains."""
+    dc, _ = _samples(table, dc_start, dc_start + dc_slots * slot)
+    gains = {}
+    for cell, (x, y) in _channels(dc).items():
+        gains[cell] = fit.line(x, y)
+    if len(gains) < timing.CELLS:
+        raise MeasureError(f"DC gains found for channels {sorted(gains)} only")
+    wave, _ = _samples(table, sine_start, sine_start + sine_slots * slot)
+    centres = [sample.centre for sample in wave]
+    referred = [(sample.out - gains[sample.cell][1]) / gains[sample.cell][0] for sample in wave]
+    amplitude, _, _ = fit.sine(centres, referred, frequency)
+    inside = (table["time"] > sine_start) & (table["time"] < sine_start + sine_slots * slot)
+    source, _, _ = fit.sine(table["time"][inside], table["vin"][inside], frequency)
+    measured = 20 * math.log10(amplitude / source)
+    return {"gain_db": measured, "gain_err_db": measured - fit.boxcar_db(frequency, slot), "sine_samples": len(wave)}
+
+
+def mismatch(table, start, slots, slot=10e-9):
+    """Each channel's offset (at zero input) and gain from one line through its zero, +level and -level samples."""
+    good, _ = _samples(table, start, start + slots * slot)
+    channels = _channels(good)
+    offsets, gains = [], []
+    for cell in range(timing.CELLS):
+        x, y = channels.get(cell, ([], []))
+        if len({round(value, 2) for value in x}) < 2:
+            raise MeasureError(f"channel {cell} lacks two distinct input levels")
+        gain, offset = fit.line(x, y)
+        gains.append(gain)
+        offsets.append(offset)
+    mean_gain = float(np.mean(gains))
+    return {"offset_dev_pct": fit.deviation_of_first(np.array(offsets) / mean_gain, fit.FULL_SCALE),
+            "gain_dev_pct": fit.deviation_of_first(gains, mean_gain)}
+
+
+def droop(table, start, slots, slot=10e-9, hold=20e-9, margin=0.5e-9):
+    """Change of the held differential value from the window's end to the end of the hold."""
+    found = timing.in_span(timing.windows(table), start, start + slots * slot)
+    worst, counted, cm = 0.0, 0, 0.0
+    for sample in found:
+        first, last = sample.end + margin, sample.end + hold - margin
+        if last > table["time"][-1]:
+            continue
+        mean_in = timing.window_mean(table, "vin", sample.start, sample.end)
+        held = [timing.value_at(table, f"cp{sample.cell}", when) - timing.value_at(table, f"cn{sample.cell}", when) for when in (first, last)]
+        if abs(mean_in) < 0.1:
+            raise MeasureError("droop needs a large input")
+        gain = held[0] / mean_in
+        common = 0.5 * (timing.value_at(table, f"cp{sample.cell}", first) + timing.value_at(table, f"cn{sample.cell}", first))
+        cm = max(cm, abs(common - NOMINAL_HELD_CM))
+        worst = max(worst, abs(held[1] - held[0]) / abs(gain))
+        counted += 1
+    if counted < timing.CELLS:
+        raise MeasureError(f"only {counted} holds measured")
+    return {"droop_pct": 100 * worst / fit.FULL_SCALE, "droop_holds": counted, "cm_dev_mv": 1e3 * cm}
+
+
+def settle(table, alternate_start, steady_start, slots, slot=10e-9):
+    """Read-out error after a full-scale step between channels, against the same channel's read-out with no step.
+
+    Both read-outs are compared through the held value, so the input windows' edges do not enter.
+    """
+    stepped, _ = _samples(table, alternate_start, alternate_start + slots * slot, steps=True)
+    steady, _ = _samples(table, steady_start, steady_start + slots * slot)
+    if any(not math.isfinite(sample.held_diff) for sample in stepped + steady):
+        raise MeasureError("settle needs the held nodes")
+    mux_gain, _ = fit.line([sample.held_diff for sample in stepped], [sample.out for sample in stepped])
+    total_gain, _ = fit.line([sample.mean_in for sample in steady + stepped], [sample.out for sample in steady + stepped])
+    worst, counted = 0.0, 0
+    for cell in range(timing.CELLS):
+        after_step = [sample for sample in stepped if sample.cell == cell and sample.held_diff * steady[0].held_diff > 0]
+        calm = [sample for sample in steady if sample.cell == cell]
+        if not after_step or not calm:
+            continue
+        reference = calm[-1]
+        for sample in after_step:
+            expected = reference.out + mux_gain * (sample.held_diff - reference.held_diff)
+            worst = max(worst, abs(sample.out - expected) / abs(total_gain))
+        counted += 1
+    if counted < 2:
+        raise MeasureError(f"only {counted} channels saw both a step and a steady read-out")
+    return {"err_pct": 100 * worst / fit.FULL_SCALE, "settle_channels": counted}
+
+
+def residue(table, start, slots, slot=10e-9):
+    """Each cell's first sample after the input changes sign, against its next sample of the same sign."""
+    good, _ = _samples(table, start, start + slots * slot)
+    gain, _ = fit.line([sample.mean_in for sample in good], [sample.out for sample in good])
+    worst, counted = 0.0, 0
+    for cell in range(timing.CELLS):
+        mine = [sample for sample in good if sample.cell == cell]
+        for before, first, second in zip(mine, mine[1:], mine[2:]):
+            if before.mean_in * first.mean_in < 0 and first.mean_in * second.mean_in > 0:
+                error_first = first.out / gain - first.mean_in
+                error_second = second.out / gain - second.mean_in
+                worst = max(worst, abs(error_first - error_second))
+                counted += 1
+    if counted < timing.CELLS:
+        raise MeasureError(f"only {counted} sign changes were followed by two clean samples")
+    return {"residue_pct": 100 * worst / fit.FULL_SCALE, "residue_pairs": counted}

@@ -1,0 +1,56 @@
+# ==============================================================================
+# drivers.mk     driver delay tables, driver and mux benches
+# ==============================================================================
+
+PYTHON   ?= python3
+NGSPICE  ?= ngspice
+PDK_ROOT ?= /opt/pdk
+
+DELAY_DIR    := build/tables
+DELAY_TABLES := $(DELAY_DIR)/delay_inverter_tt.csv $(DELAY_DIR)/delay_inverter_ss_hot.csv \
+                $(DELAY_DIR)/delay_shifter_tt.csv $(DELAY_DIR)/delay_shifter_ss_cold_3v6.csv
+DRIVER_RUN   := build/drivers
+
+DRIVER_FIGURES   := nsteer_on_ns nsteer_off_ns psteer_on_ns psteer_off_ns reset_on_ns reset_off_ns \
+                    select_on_ns select_off_ns nsteer_overlap_ns psteer_overlap_ns overlap_mid_diff_ps \
+                    select_gap_ns i_vdd_ua i_vddl_ua vhn_source_ua vlp_sink_ua
+FOLLOWER_FIGURES := held_step_mv held_peak_mv tau_ns cin_ff
+MUX_FIGURES      := mux_gain mux_nl_pct settle_err_pct shared_err_mv mux_current_ua
+
+.PHONY: delay-tables test-drivers
+
+# delay tables of the driver stages
+delay-tables: $(DELAY_TABLES)
+
+$(DELAY_DIR)/delay_inverter_tt.csv: scripts/delay_table.py
+	$(PYTHON) $< inverter $@ --corner tt --temp 27 --vdd 3.3 --vddl 1.2
+
+$(DELAY_DIR)/delay_inverter_ss_hot.csv: scripts/delay_table.py
+	$(PYTHON) $< inverter $@ --corner ss --temp 125 --vdd 3.0 --vddl 1.08
+
+$(DELAY_DIR)/delay_shifter_tt.csv: scripts/delay_table.py
+	$(PYTHON) $< shifter $@ --corner tt --temp 27 --vdd 3.3 --vddl 1.2
+
+# the shifter's hardest case: weakest input pair against the strongest latch
+$(DELAY_DIR)/delay_shifter_ss_cold_3v6.csv: scripts/delay_table.py
+	$(PYTHON) $< shifter $@ --corner ss --temp -40 --vdd 3.6 --vddl 1.08
+
+# driver, follower and mux benches at the typical corner
+# Every figure must be printed, so a deck that stops early fails here.
+test-drivers:
+	rm -rf $(DRIVER_RUN)
+	mkdir -p $(DRIVER_RUN)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(DRIVER_RUN)/
+	@status=0; for bench in driver follower mux; do \
+		( cd $(DRIVER_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) -b ../../benches/$$bench.sp > $$bench.log 2>&1 ) \
+			|| { echo "$$bench: ngspice failed"; status=1; }; \
+	done; \
+	for figure in $(DRIVER_FIGURES); do \
+		grep -E "^$$figure = " $(DRIVER_RUN)/driver.log || { echo "driver: $$figure missing"; status=1; }; \
+	done; \
+	for figure in $(FOLLOWER_FIGURES); do \
+		grep -E "^$$figure = " $(DRIVER_RUN)/follower.log || { echo "follower: $$figure missing"; status=1; }; \
+	done; \
+	for figure in $(MUX_FIGURES); do \
+		grep -E "^$$figure = " $(DRIVER_RUN)/mux.log || { echo "mux: $$figure missing"; status=1; }; \
+	done; exit $$status

@@ -1,0 +1,41 @@
+# ==============================================================================
+# front.mk       gm/ID tables and the front-end block bench
+# ==============================================================================
+
+PYTHON   ?= python3
+NGSPICE  ?= ngspice
+PDK_ROOT ?= /opt/pdk
+
+TABLE_DIR := build/tables
+TABLES    := $(foreach kind,nmos pmos,$(foreach corner,tt ss_cold ss_hot ff_hot,$(TABLE_DIR)/$(kind)_$(corner).csv))
+FRONT_RUN := build/front
+
+FRONT_FIGURES := icm_ua ip_icm_ratio vds_v vhn_v vlp_v vrst_v gm_d_us gm_nl_pct y_margin_v z_margin_v
+
+.PHONY: tables test-front
+
+# gm/ID tables, one per device and sign-off corner
+tables: $(TABLES)
+
+$(TABLE_DIR)/%_tt.csv: scripts/gmid_table.py
+	$(PYTHON) $< $* $@ --corner tt --temp 27
+
+$(TABLE_DIR)/%_ss_cold.csv: scripts/gmid_table.py
+	$(PYTHON) $< $* $@ --corner ss --temp -40
+
+$(TABLE_DIR)/%_ss_hot.csv: scripts/gmid_table.py
+	$(PYTHON) $< $* $@ --corner ss --temp 125
+
+$(TABLE_DIR)/%_ff_hot.csv: scripts/gmid_table.py
+	$(PYTHON) $< $* $@ --corner ff --temp 125
+
+# front-end block bench at the typical corner
+# Every figure must be printed, so a deck that stops early fails here.
+test-front:
+	rm -rf $(FRONT_RUN)
+	mkdir -p $(FRONT_RUN)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(FRONT_RUN)/
+	cd $(FRONT_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) -b ../../benches/front_dc.sp > front_dc.log 2>&1
+	@status=0; for figure in $(FRONT_FIGURES); do \
+		grep -E "^$$figure = " $(FRONT_RUN)/front_dc.log || { echo "front_dc: $$figure missing"; status=1; }; \
+	done; exit $$status

@@ -1,0 +1,45 @@
+# ==============================================================================
+# sequencer.mk   sequencer netlist and its two tests
+# ==============================================================================
+
+PYTHON   ?= python3
+YOSYS    ?= yosys
+IVERILOG ?= iverilog
+VVP      ?= vvp
+NGSPICE  ?= ngspice
+PDK_ROOT ?= /opt/pdk
+
+SEQUENCER_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SEQUENCER_NETLIST := build/rtl/sequencer.sp
+SEQUENCER_RUN     := build/seq_reset
+
+.PHONY: sequencer test-sequencer-rtl test-sequencer-spice
+
+# gate netlist
+sequencer: $(SEQUENCER_NETLIST)
+
+build/rtl/sequencer.json: rtl/sequencer.sv rtl/sequencer.tcl
+	mkdir -p build/rtl
+	PDK_ROOT=$(PDK_ROOT) $(YOSYS) -q -l build/rtl/sequencer_yosys.log -c rtl/sequencer.tcl
+
+$(SEQUENCER_NETLIST): build/rtl/sequencer.json scripts/netlist_spice.py $(SEQUENCER_CELLS)
+	$(PYTHON) scripts/netlist_spice.py $< --top sequencer --cells $(SEQUENCER_CELLS) \
+		--source rtl/sequencer.sv -o $@
+
+# RTL testbench
+test-sequencer-rtl:
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o build/rtl/sequencer_tb.vvp rtl/sequencer.sv tests/rtl/sequencer_tb.sv
+	$(VVP) -n build/rtl/sequencer_tb.vvp
+
+# gate-level reset release
+# ngspice reads the kit's .spiceinit from the folder it runs in, so the deck is
+# run from its own folder under build/ and finds the netlist relative to itself.
+test-sequencer-spice: $(SEQUENCER_NETLIST)
+	rm -rf $(SEQUENCER_RUN)
+	mkdir -p $(SEQUENCER_RUN)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SEQUENCER_RUN)/
+	cd $(SEQUENCER_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 \
+		$(NGSPICE) -b $(CURDIR)/benches/seq_reset.sp > seq_reset.log 2>&1; \
+		status=$$?; grep -E '^[a-z_]+ = |^seq_reset: ' seq_reset.log; exit $$status
+	grep -q '^seq_bad_cycles = 0$$' $(SEQUENCER_RUN)/seq_reset.log
