@@ -8,12 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test signoff pending ramp-plot clean
 
-all: tables sequencer
+all: tables delay-tables sequencer
 
 include $(wildcard mk/*.mk)
 
 # tests
-test: all
+test: all test-front test-drivers
 	$(PYTHON) -m pytest -q tests
 
 # sign-off, every configuration whole

@@ -9,7 +9,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.5
-.param tclk=1n trel=25n
+.param tclk=1n trel=15n
 
 .include fixture.inc
 
@@ -23,7 +23,7 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
 + v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
-tran 50p 210n
+tran 50p 160n
 linearize
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

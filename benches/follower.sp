@@ -20,11 +20,12 @@ VSS  vss 0 0
 INB  vdd nbref 10u
 XMNB nbref nbref vss vss sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
 CNB  nbref 0 1n
-
-* 2 mV step of the sink gates at tstep
-VNB  nb nbref PWL(0 0 {tstep} 0 {tstep+10p} 2m)
 IPB  pb  vss 10u
 XMPB pb  pb  vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=3p ad=3p ps=13u pd=13u
+
+* 2 mV step of the sink gates at tstep
+* CNB holds nbref still, so the step reaches the sinks at once.
+VNB  nb nbref PWL(0 0 {tstep} 0 {tstep+10p} 2m)
 
 * held node under test, precharged and released at 2 ns
 XCH  cp0 vss cap_cmim w=36.5u l=36.5u
@@ -68,9 +69,9 @@ meas tran vh_max    max  v(cp0)      from=9.9n to=25n
 meas tran vh_min    min  v(cp0)      from=9.9n to=25n
 
 if (vh_before > 0) & (vh_end > 0) & (vh_max > 0) & (vh_min > 0)
-  let held_step_mv = (vh_end - vh_before)*1e3
+  let held_step_uv = (vh_end - vh_before)*1e6
   let held_peak_mv = max(vh_max - vh_before, vh_before - vh_min)*1e3
-  print held_step_mv held_peak_mv
+  print held_step_uv held_peak_mv
 end
 
 * source time constant, 63% of the response to the sink step

@@ -27,8 +27,8 @@ XMNB  nb    nb  vss  vss  sg13_hv_nmos w=2u l=2u ng=1 as=1p ad=1p ps=5u pd=5u
 IPB   pb    vss 10u
 XMPB  pb    pb  vddb vddb sg13_hv_pmos w=6u l=2u ng=1 as=3p ad=3p ps=13u pd=13u
 
-* held nodes, 2 pF each, precharged until 2 ns; v(vd) is the differential
-* value of channel 0 and channel 1 holds its opposite
+* held nodes of 2 pF, precharged until 2 ns
+* v(vd) is the held differential of channel 0, channel 1 holds the opposite
 VD    vd    0 0.5
 BP0   prep0 0 V={vcm}+v(vd)/2
 BN0   pren0 0 V={vcm}-v(vd)/2
@@ -68,6 +68,8 @@ CLN outn 0 1p
 set num_threads=1
 
 * DC transfer of channel 0 over held nodes 1.35 V to 2.15 V
+* nonlinearity is the worst distance from the best line, referred to the
+* held nodes and taken in percent of 1 V
 dc VD -0.8 0.8 0.02
 let x = v(vd)
 let y = v(outp) - v(outn)
@@ -109,13 +111,13 @@ if t_edge > 0
 end
 if (out_8ns < 9) & (out_after < 9) & (out_before < 9)
   let step_mv = (out_after - out_before)*1e3
-  let settle_err_mv = (out_8ns - out_after)*1e3
-  let settle_err_pct = abs(settle_err_mv/step_mv)*100
-  print step_mv settle_err_mv settle_err_pct
+  let settle_err_uv = (out_8ns - out_after)*1e6
+  let settle_err_pct = abs(settle_err_uv/step_mv)/10
+  print step_mv settle_err_uv settle_err_pct
 end
 if (b_8ns < 9) & (b_after < 9)
-  let shared_err_mv = (b_8ns - b_after)*1e3
-  print shared_err_mv
+  let shared_err_uv = (b_8ns - b_after)*1e6
+  print shared_err_uv
 end
 if i_mux < 1
   let mux_current_ua = -i_mux*1e6

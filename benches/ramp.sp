@@ -9,8 +9,8 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.5
-.param tclk=1n trel=25n
-.param tstart=80n slots=64 tstop=750n
+.param tclk=1n trel=15n
+.param tstart=50n slots=64 tstop=720n
 
 .include fixture.inc
 
@@ -26,11 +26,11 @@ save v(inp) v(inn) v(outp) v(outn) v(clk) v(chan0) v(chan1) v(vdd) v(vddl)
 + v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
 + v(xdut.yp) v(xdut.yn) v(xdut.zp) v(xdut.zn) v(xdut.vhn) v(xdut.vlp) v(xdut.vrst)
 + i(VDD) i(VDDL)
-tran 50p 750n
+tran 50p 720n
 
 * power over 16 whole cycles
-meas tran ivdd avg i(VDD) from=80n to=720n
-meas tran ivddl avg i(VDDL) from=80n to=720n
+meas tran ivdd avg i(VDD) from=50n to=690n
+meas tran ivddl avg i(VDDL) from=50n to=690n
 let power_mw = -(ivdd * v(vdd)[0] + ivddl * v(vddl)[0]) * 1e3
 print power_mw
 linearize

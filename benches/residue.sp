@@ -9,12 +9,12 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.45
-.param tclk=1n trel=25n
+.param tclk=1n trel=15n
 
 .include fixture.inc
 
-* +0.5 V, -0.5 V and +0.5 V for twelve slots each
-VDIFF vdiff 0 PWL(0 0.5 180.5n 0.5 180.6n -0.5 300.5n -0.5 300.6n 0.5)
+* +0.5 V, -0.5 V and +0.5 V for eight slots each
+VDIFF vdiff 0 PWL(0 0.5 120.5n 0.5 120.6n -0.5 200.5n -0.5 200.6n 0.5)
 
 .control
 set num_threads=1
@@ -23,7 +23,7 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
 + v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
-tran 50p 450n
+tran 50p 300n
 linearize
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

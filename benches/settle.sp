@@ -9,12 +9,12 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.5
-.param tclk=1n trel=25n
+.param tclk=1n trel=15n
 
 .include fixture.inc
 
-* alternating +-0.5 V each window for twelve slots, then +0.5 V
-VDIFF vdiff 0 PWL(0 0.5 61.6n 0.5 61.7n -0.5 71.6n -0.5 71.7n 0.5 81.6n 0.5 81.7n -0.5 91.6n -0.5 91.7n 0.5 101.6n 0.5 101.7n -0.5 111.6n -0.5 111.7n 0.5 121.6n 0.5 121.7n -0.5 131.6n -0.5 131.7n 0.5 141.6n 0.5 141.7n -0.5 151.6n -0.5 151.7n 0.5 161.6n 0.5 161.7n -0.5 171.6n -0.5 171.7n 0.5)
+* alternating +-0.5 V each window for ten slots, then +0.5 V
+VDIFF vdiff 0 PWL(0 0.5 41.6n 0.5 41.7n -0.5 51.6n -0.5 51.7n 0.5 61.6n 0.5 61.7n -0.5 71.6n -0.5 71.7n 0.5 81.6n 0.5 81.7n -0.5 91.6n -0.5 91.7n 0.5 101.6n 0.5 101.7n -0.5 111.6n -0.5 111.7n 0.5 121.6n 0.5 121.7n -0.5 131.6n -0.5 131.7n 0.5)
 
 .control
 set num_threads=1
@@ -23,7 +23,7 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
 + v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
-tran 50p 330n
+tran 50p 250n
 linearize
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

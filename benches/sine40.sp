@@ -9,13 +9,13 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 
 .param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.5
-.param tclk=1n trel=25n
+.param tclk=1n trel=15n
 
 .include fixture.inc
 
-* +0.4 V and -0.4 V for six slots each, then a 0.4 V 40 MHz sine
-VDC vdc 0 PWL(0 0.4 120.5n 0.4 120.6n -0.4 180.5n -0.4 180.6n 0)
-VSINE vsine 0 SIN(0 0.4 40meg 180.6n)
+* +0.4 V and -0.4 V for five slots each, then a 0.4 V 40 MHz sine
+VDC vdc 0 PWL(0 0.4 90.5n 0.4 90.6n -0.4 140.5n -0.4 140.6n 0)
+VSINE vsine 0 SIN(0 0.4 40meg 140.6n)
 BDIFF vdiff 0 V=v(vdc)+v(vsine)
 
 .control
@@ -25,7 +25,7 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
 + v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
-tran 50p 510n
+tran 50p 460n
 linearize
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

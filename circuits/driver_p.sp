@@ -16,8 +16,8 @@ XMCB  q    vddl b    vss  sg13_hv_nmos w=20u l=0.45u ng=2 as=10p ad=5p ps=42u pd
 XMPA  qb   q    vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u             $ weak latch, qb rises 0.4 ns later than it falls (shifter table, tt)
 XMPB  q    qb   vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
-* One stage more than the N-steer driver gives the inverted output, and the
-* output NMOS is three times wider so that both overlaps share a midpoint.
+* One stage more than in the N-steer driver gives the inverted output. The
+* output stage is sized so that its overlap midpoint meets the N-steer one.
 
 * buffers
 XMN1  d1   qb   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u

@@ -16,7 +16,7 @@ XMCB  q    vddl b    vss  sg13_hv_nmos w=20u l=0.45u ng=2 as=10p ad=5p ps=42u pd
 XMPA  qb   q    vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u             $ weak latch, qb rises 0.4 ns later than it falls (shifter table, tt)
 XMPB  q    qb   vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 
-* buffers
+* buffer
 XMN1  d1   qb   vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 XMP1  d1   qb   vdd  vdd  sg13_hv_pmos w=6u l=0.45u ng=1 as=3p ad=3p ps=13u pd=13u               $ fanout 7 into the output gates
 

@@ -19,7 +19,7 @@ XMPB  q    qb   vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u p
 * Taken from q, whose rise waits for the latch, so a select turns on about
 * 0.4 ns after the previous one turns off.
 
-* buffers
+* buffer
 XMN1  d1   q    vss  vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
 XMP1  d1   q    vdd  vdd  sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 

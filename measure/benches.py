@@ -71,7 +71,7 @@ def ramp(table, start, slots, slot=10e-9):
     if "yp" in table and "yn" in table:
         inside = (table["time"] > start) & (table["time"] < stop)
         figures["y_min_v"] = float(min(np.min(table["yp"][inside]), np.min(table["yn"][inside])))
-    if "zp" in table and "vdd" in table:
+    if all(name in table for name in ("zp", "zn", "vdd")):
         inside = (table["time"] > start) & (table["time"] < stop)
         figures["vdd_z_min_v"] = float(min(np.min(table["vdd"][inside] - table[name][inside]) for name in ("zp", "zn")))
     for name in ("vhn", "vlp", "vrst"):
@@ -144,6 +144,8 @@ def settle(table, alternate_start, steady_start, slots, slot=10e-9):
     """
     stepped, _ = _samples(table, alternate_start, alternate_start + slots * slot, steps=True)
     steady, _ = _samples(table, steady_start, steady_start + slots * slot)
+    if not stepped or not steady:
+        raise MeasureError("settle found no stepped or no steady read-out")
     if any(not math.isfinite(sample.held_diff) for sample in stepped + steady):
         raise MeasureError("settle needs the held nodes")
     mux_gain, _ = fit.line([sample.held_diff for sample in stepped], [sample.out for sample in stepped])
@@ -172,7 +174,8 @@ def residue(table, start, slots, slot=10e-9):
     for cell in range(timing.CELLS):
         mine = [sample for sample in good if sample.cell == cell]
         for before, first, second in zip(mine, mine[1:], mine[2:]):
-            if before.mean_in * first.mean_in < 0 and first.mean_in * second.mean_in > 0:
+            consecutive = first.start - before.start < 1.5 * timing.CELLS * slot
+            if consecutive and before.mean_in * first.mean_in < 0 and first.mean_in * second.mean_in > 0:
                 error_first = first.out / gain - first.mean_in
                 error_second = second.out / gain - second.mean_in
                 worst = max(worst, abs(error_first - error_second))

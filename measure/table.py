@@ -18,7 +18,7 @@ def read(path, needed=()):
         raise MeasureError(f"no table at {path}")
     lines = path.read_text().split("\n")
     names = lines[0].split() if lines else []
-    if len(names) < 2:
+    if len(names) < 2 or any(_is_number(name) for name in names):
         raise MeasureError(f"{path}: the first line holds no vector names")
     rows = []
     for number, line in enumerate(lines[1:], 2):
@@ -44,6 +44,14 @@ def read(path, needed=()):
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
     return table
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
 
 
 def _short(name):

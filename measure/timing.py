@@ -98,7 +98,8 @@ def read_out(table, samples, vddl=None):
         sample.mean_in = window_mean(table, "vin", sample.start, sample.end)
         near = (time[1:] > sample.start - STEP_GUARD) & (time[:-1] < sample.end + STEP_GUARD)
         sample.steep = float(np.max(slope[near])) if np.any(near) else 0.0
-        edges = select_rises[sample.cell][select_rises[sample.cell] > sample.end - 2e-9]
+        rises = select_rises[sample.cell]
+        edges = rises[(rises > sample.end - 2e-9) & (rises < sample.end + 2e-9)]
         if len(edges) == 0:
             continue
         sample.readout_time = float(edges[0]) + READOUT_DELAY

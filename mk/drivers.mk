@@ -14,8 +14,8 @@ DRIVER_RUN   := build/drivers
 DRIVER_FIGURES   := nsteer_on_ns nsteer_off_ns psteer_on_ns psteer_off_ns reset_on_ns reset_off_ns \
                     select_on_ns select_off_ns nsteer_overlap_ns psteer_overlap_ns overlap_mid_diff_ps \
                     select_gap_ns i_vdd_ua i_vddl_ua vhn_source_ua vlp_sink_ua
-FOLLOWER_FIGURES := held_step_mv held_peak_mv tau_ns cin_ff
-MUX_FIGURES      := mux_gain mux_nl_pct settle_err_pct shared_err_mv mux_current_ua
+FOLLOWER_FIGURES := held_step_uv held_peak_mv tau_ns cin_ff
+MUX_FIGURES      := mux_gain mux_nl_pct settle_err_uv settle_err_pct shared_err_uv mux_current_ua
 
 .PHONY: delay-tables test-drivers
 

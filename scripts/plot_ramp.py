@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(__import__("pathlib").Path(__file__).resolve().parents[1]))
 from measure import benches, fit, table, timing  # noqa: E402
 
-START, SLOTS = 80e-9, 64
+START, SLOTS = 50e-9, 64
 
 
 def main(source, target):

@@ -1,0 +1,607 @@
+# ==============================================================================
+# test_measure.py     known-answer tests of the measure package
+# ==============================================================================
+
+import math
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import benches, fit, table, timing  # noqa: E402
+from measure.table import MeasureError  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Synthetic runs
+# ------------------------------------------------------------------------------
+
+TICK = 50e-12
+SLOT_TICKS = 200
+SLOT = SLOT_TICKS * TICK
+FIRST_EDGE = 200
+GATE_HIGH = 1.8
+SELECT_HIGH = 3.3
+LOGIC_HIGH = 1.2
+VRST = 1.75
+CELL_GAIN = 0.8
+MUX_GAIN = 0.9
+PATH_GAIN = CELL_GAIN * MUX_GAIN
+READOUT_TICKS = 4 + 160
+BOXCAR_40MHZ_DB = 20 * math.log10(math.sin(0.4 * math.pi) / (0.4 * math.pi))
+
+NEEDED = ["vin", "vout", "chan0", "chan1"] + [f"in{cell}" for cell in range(4)] + [f"sel{cell}" for cell in range(4)]
+HEADER = (["time", "vin", "vout", "v(chan0)", "v(chan1)"]
+          + [f"v(xdut.in{cell})" for cell in range(4)]
+          + [f"v(xdut.sel{cell})" for cell in range(4)]
+          + [f"v(xdut.c{side}{cell})" for side in "pn" for cell in range(4)])
+
+
+@dataclass
+class Window:
+    index: int
+    cell: int
+    start: float
+    end: float
+    mean_in: float
+    readout: float
+    held: float
+    out: float
+
+
+def edge(slot):
+    """Tick of the window edge that opens slot."""
+    return FIRST_EDGE + slot * SLOT_TICKS
+
+
+def seconds(ticks):
+    return ticks * TICK
+
+
+def linear(points, ticks):
+    where, value = zip(*points)
+    return np.interp(ticks, where, value)
+
+
+def pwl(points):
+    """vin(t) from (seconds, volts) corners."""
+    where, value = zip(*points)
+    return lambda time: np.interp(time, where, value)
+
+
+def exact_mean(vin, start, end, count=4000):
+    points = start + (np.arange(count) + 0.5) * (end - start) / count
+    return float(np.mean(vin(points)))
+
+
+def run(vin, slots, transfer=None, offsets=(0, 0, 0, 0), droop=(0, 0, 0, 0), common=(0, 0, 0, 0),
+        extra=None, wrong_chan=(), missing_select=()):
+    """A table shaped like a whole-circuit run: window s belongs to cell s % 4 and is shown in slot s + 1."""
+    extra = extra or {}
+    transfer = transfer or (lambda cell, x, index: CELL_GAIN * x)
+    total = slots + 2
+    ticks = np.arange(edge(total) + 1)
+    time = seconds(ticks)
+    windows = []
+
+    # window means and read-outs
+    for index in range(total):
+        cell = index % 4
+        start, end = edge(index), edge(index + 1)
+        mean_in = exact_mean(vin, seconds(start), seconds(end))
+        held_full = transfer(cell, mean_in, index)
+        readout = end + READOUT_TICKS
+        held = held_full - droop[cell] * seconds(readout - end)
+        out = MUX_GAIN * held + offsets[cell] + extra.get(index, 0.0)
+        windows.append(Window(index, cell, seconds(start), seconds(end), mean_in, seconds(readout), held_full, out))
+
+    # N-steer gates, 0.4 ns overlap centred on each edge
+    data = {"time": time, "vin": vin(time)}
+    for cell in range(4):
+        points = []
+        for window in windows[cell::4]:
+            rise, fall = edge(window.index) - 4, edge(window.index + 1) + 4
+            points += [(rise - 1, 0.0), (rise + 1, GATE_HIGH), (fall - 1, GATE_HIGH), (fall + 1, 0.0)]
+        data[f"in{cell}"] = linear(points, ticks)
+
+    # selects, break before make
+    for cell in range(4):
+        points = [(0, 0.0)]
+        for window in windows[cell::4]:
+            if window.index in missing_select:
+                continue
+            rise, fall = edge(window.index + 1) + 4, edge(window.index + 2) - 2
+            points += [(rise - 1, 0.0), (rise + 1, SELECT_HIGH), (fall - 1, SELECT_HIGH), (fall + 1, 0.0)]
+        data[f"sel{cell}"] = linear(points, ticks)
+
+    # channel index and output
+    shown = [3] + [(window.index + 1) % 4 if window.index in wrong_chan else window.cell for window in windows[:-1]]
+    for bit in range(2):
+        points = [(0, LOGIC_HIGH * ((shown[0] >> bit) & 1))]
+        for slot in range(1, total):
+            middle = edge(slot) + 2
+            points += [(middle - 1, points[-1][1]), (middle + 1, LOGIC_HIGH * ((shown[slot] >> bit) & 1))]
+        data[f"chan{bit}"] = linear(points, ticks)
+    points = [(0, 0.0)]
+    for window in windows[:-1]:
+        begin = edge(window.index + 1)
+        base = window.out - extra.get(window.index, 0.0)
+        points += [(begin + 6, points[-1][1]), (begin + 20, base)]
+        readout = edge(window.index + 1) + READOUT_TICKS
+        points += [(readout - 12, base), (readout - 10, window.out), (readout + 10, window.out), (readout + 12, base)]
+    data["vout"] = linear(points, ticks)
+
+    # held nodes: reset, integrate, hold
+    for cell in range(4):
+        points = []
+        for window in windows[cell::4]:
+            index = window.index
+            if index >= 1:
+                points.append((edge(index - 1) + 10, 0.0))
+            points += [(edge(index), 0.0), (edge(index + 1), window.held),
+                       (edge(index + 3), window.held - droop[cell] * 2 * SLOT)]
+        difference = linear(points, ticks)
+        data[f"cp{cell}"] = VRST + common[cell] + difference / 2
+        data[f"cn{cell}"] = VRST + common[cell] - difference / 2
+    return data, windows
+
+
+def write_table(path, data):
+    columns = [data["time"], data["vin"], data["vout"], data["chan0"], data["chan1"]]
+    columns += [data[f"in{cell}"] for cell in range(4)] + [data[f"sel{cell}"] for cell in range(4)]
+    columns += [data[f"c{side}{cell}"] for side in "pn" for cell in range(4)]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e", header=" ".join(HEADER), comments="")
+    return path
+
+
+def bowed(cell, beta):
+    """Cell gain with a quadratic bow of beta per volt on one cell."""
+    return lambda which, x, index: CELL_GAIN * (x + (beta * x * x if which == cell else 0.0))
+
+
+# ramp of 64 slots from -0.52 V to +0.52 V over windows 2 to 65
+RAMP_START = seconds(edge(2))
+RAMP_STEP = 1.04 / 64
+
+
+def ramp_input(time):
+    return np.clip(-0.52 + 1.04 * (time - RAMP_START) / (64 * SLOT), -0.52, 0.52)
+
+
+def ramp_run(**options):
+    return run(ramp_input, 66, **options)
+
+
+def ramp_figures(data):
+    return benches.ramp(data, RAMP_START, 64)
+
+
+# ------------------------------------------------------------------------------
+# table.read
+# ------------------------------------------------------------------------------
+
+def good_lines(rows=12):
+    lines = ["time v(inp) v(xdut.cp0) vout"]
+    lines += [f"{n * 1e-10:.3e} {0.1 * n:.3f} {1.75 + 0.01 * n:.3f} {-0.2 * n:.3f}" for n in range(rows)]
+    return lines
+
+
+def write_lines(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_read_good_table(tmp_path):
+    data = table.read(write_lines(tmp_path / "good.dat", good_lines()), ["inp", "cp0", "vout"])
+    assert sorted(data) == ["cp0", "inp", "time", "vout"]
+    assert data["time"][3] == pytest.approx(3e-10, rel=1e-12)
+    assert data["cp0"][5] == pytest.approx(1.80, rel=1e-12)
+    assert data["vout"][11] == pytest.approx(-2.2, rel=1e-12)
+
+
+def test_read_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        table.read(tmp_path / "absent.dat")
+
+
+def test_read_headerless_with_bench_columns(tmp_path):
+    path = write_lines(tmp_path / "bare.dat", good_lines()[1:])
+    with pytest.raises(MeasureError):
+        table.read(path, NEEDED)
+
+
+def test_read_headerless(tmp_path):
+    path = write_lines(tmp_path / "bare.dat", good_lines()[1:])
+    with pytest.raises(MeasureError):
+        table.read(path)
+
+
+def test_read_ragged_row(tmp_path):
+    lines = good_lines()
+    lines[6] = lines[6].rsplit(" ", 1)[0]
+    with pytest.raises(MeasureError, match=":7:"):
+        table.read(write_lines(tmp_path / "ragged.dat", lines))
+
+
+def test_read_not_a_number(tmp_path):
+    lines = good_lines()
+    lines[4] = lines[4].replace("1.780", "1.78O")
+    with pytest.raises(MeasureError, match="not a number"):
+        table.read(write_lines(tmp_path / "garbled.dat", lines))
+
+
+def test_read_not_finite(tmp_path):
+    lines = good_lines()
+    lines[4] = lines[4].replace("1.780", "nan")
+    with pytest.raises(MeasureError):
+        table.read(write_lines(tmp_path / "nan.dat", lines))
+
+
+def test_read_missing_column(tmp_path):
+    with pytest.raises(MeasureError, match="cn0"):
+        table.read(write_lines(tmp_path / "good.dat", good_lines()), ["cp0", "cn0"])
+
+
+def test_read_short_table(tmp_path):
+    with pytest.raises(MeasureError):
+        table.read(write_lines(tmp_path / "short.dat", good_lines(rows=5)))
+
+
+def test_read_time_not_rising(tmp_path):
+    lines = good_lines()
+    lines[3], lines[4] = lines[4], lines[3]
+    with pytest.raises(MeasureError):
+        table.read(write_lines(tmp_path / "order.dat", lines))
+
+
+# ------------------------------------------------------------------------------
+# timing
+# ------------------------------------------------------------------------------
+
+def test_crossings_rising_and_falling():
+    # rises in 2 ns and falls in 5 ns, so swapped edges give other times
+    time = np.arange(20) * 1e-9
+    value = np.interp(np.arange(20), [0, 2, 7, 10, 12, 17], [0, 1, 0, 0, 1, 0])
+    rising = timing.crossings(time, value, 0.3, True)
+    falling = timing.crossings(time, value, 0.3, False)
+    np.testing.assert_allclose(rising, [0.6e-9, 10.6e-9], rtol=0, atol=1e-18)
+    np.testing.assert_allclose(falling, [5.5e-9, 15.5e-9], rtol=0, atol=1e-18)
+
+
+def test_windows_and_read_out():
+    data, windows = ramp_run()
+    found = timing.read_out(data, timing.windows(data))
+    by_start = {round(sample.start / TICK): sample for sample in found}
+    for window in windows[1:-2]:
+        sample = by_start[round(window.start / TICK)]
+        assert sample.cell == window.cell
+        assert sample.start == pytest.approx(window.start, abs=1e-15)
+        assert sample.end == pytest.approx(window.end, abs=1e-15)
+        assert sample.readout_time == pytest.approx(window.readout, abs=1e-15)
+        assert sample.mean_in == pytest.approx(window.mean_in, abs=1e-9)
+        assert sample.out == pytest.approx(window.out, abs=1e-9)
+        assert sample.chan_ok
+
+
+def test_read_out_missing_select():
+    data, windows = ramp_run(missing_select={21})
+    found = timing.read_out(data, timing.windows(data))
+    sample = next(sample for sample in found if abs(sample.start - windows[21].start) < 1e-12)
+    assert not math.isfinite(sample.out)
+
+
+# ------------------------------------------------------------------------------
+# fit
+# ------------------------------------------------------------------------------
+
+SYMMETRIC = np.linspace(-0.5, 0.5, 17)
+SYMMETRIC_MEAN_SQUARE = 0.09375
+
+
+def test_line():
+    gain, offset = fit.line([-0.4, 0.1, 0.3], [-0.4 * 0.72 + 0.01, 0.1 * 0.72 + 0.01, 0.3 * 0.72 + 0.01])
+    assert gain == pytest.approx(0.72, rel=1e-12)
+    assert offset == pytest.approx(0.01, rel=1e-12)
+    with pytest.raises(MeasureError):
+        fit.line([0.2, 0.2, 0.2], [0.1, 0.2, 0.3])
+
+
+@pytest.mark.parametrize("cell", [0, 3])
+@pytest.mark.parametrize("beta", [0.02, -0.02])
+def test_inl_pct_quadratic_bow(cell, beta):
+    channels = {}
+    for which in range(4):
+        bow = beta * SYMMETRIC ** 2 if which == cell else 0.0
+        channels[which] = (SYMMETRIC, PATH_GAIN * (SYMMETRIC + bow) + 0.003 * which)
+    expected = 100 * abs(beta) * (0.25 - SYMMETRIC_MEAN_SQUARE)
+    assert fit.inl_pct(channels) == pytest.approx(expected, rel=0.01)
+    assert expected == pytest.approx(0.3125)
+
+
+def test_inl_pct_too_few_samples():
+    channels = {cell: (SYMMETRIC, PATH_GAIN * SYMMETRIC) for cell in range(3)}
+    channels[3] = ([0.1, 0.2], [0.072, 0.144])
+    with pytest.raises(MeasureError):
+        fit.inl_pct(channels)
+
+
+def test_bad_samples():
+    x = np.linspace(-0.5, 0.5, 64)
+    error = np.zeros(64)
+    error[[5, 20, 40, 50, 60]] = [0.02, -0.02, 0.012, -0.008, 0.005]
+    y = PATH_GAIN * (x + error) + 0.01
+    assert fit.bad_samples(x, y, 64) == 3
+    assert fit.bad_samples(x, y, 70) == 9
+    assert fit.bad_samples(x[:2], y[:2], 64) == 64
+
+
+@pytest.mark.parametrize("values, scale, expected", [
+    ([1.0, 0.0, 0.0, 0.0], 1.0, 100 * 0.75 * math.sqrt(4 / 3)),
+    ([0.0, 0.0, 0.0, 1.0], 1.0, -100 * 0.25 * math.sqrt(4 / 3)),
+    ([0.0, 0.0, 0.0, 1.0], 2.0, -50 * 0.25 * math.sqrt(4 / 3)),
+    ([-3e-3, 1e-3, 1e-3, 1e-3], 1.0, -0.3 * math.sqrt(4 / 3)),
+])
+def test_deviation_of_first(values, scale, expected):
+    assert fit.deviation_of_first(values, scale) == pytest.approx(expected, rel=1e-9)
+
+
+def test_deviation_of_first_needs_four():
+    with pytest.raises(MeasureError):
+        fit.deviation_of_first([1.0, 0.0, 0.0], 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_channel_spread(order):
+    # the worst offset is a negative one, the worst gain a positive one
+    offsets = [-0.006, 0.001, 0.002, 0.001][::order]
+    errors = [0.0, -0.001, 0.0, 0.005][::order]
+    channels = {cell: (SYMMETRIC, PATH_GAIN * (1 + errors[cell]) * SYMMETRIC + offsets[cell]) for cell in range(4)}
+    mean_gain = PATH_GAIN * (1 + 0.001)
+    offset_pct, gain_pct = fit.channel_spread(channels)
+    assert offset_pct == pytest.approx(100 * 0.0055 / mean_gain, rel=1e-6)
+    assert gain_pct == pytest.approx(100 * 0.004 / 1.001, rel=1e-6)
+
+
+@pytest.mark.parametrize("phase", [0.7, -2.0])
+def test_sine(phase):
+    times = 5e-9 + 10e-9 * np.arange(30)
+    values = 0.3 * np.sin(2 * math.pi * 40e6 * times + phase) + 0.05
+    amplitude, found_phase, offset = fit.sine(times, values, 40e6)
+    assert amplitude == pytest.approx(0.3, rel=1e-9)
+    assert found_phase == pytest.approx(phase, abs=1e-9)
+    assert offset == pytest.approx(0.05, abs=1e-12)
+
+
+def test_boxcar_db():
+    assert fit.boxcar_db(40e6, 10e-9) == pytest.approx(-2.4196, abs=5e-4)
+    assert fit.boxcar_db(40e6, 10e-9) == pytest.approx(BOXCAR_40MHZ_DB, abs=1e-12)
+    assert fit.boxcar_db(0.0, 10e-9) == 0.0
+
+
+# ------------------------------------------------------------------------------
+# ramp
+# ------------------------------------------------------------------------------
+
+def ramp_inl(cell, beta):
+    """Input-referred bow about the cell's own line; its 16 inputs are spaced 4 steps apart."""
+    x = -0.52 + RAMP_STEP * (np.arange(64)[(np.arange(2, 66) % 4) == cell] + 0.5)
+    spacing = 4 * RAMP_STEP
+    return 100 * 35 * abs(beta) * spacing ** 2 / (1 + 2 * beta * float(np.mean(x)))
+
+
+@pytest.mark.parametrize("cell, beta", [(0, 0.02), (3, -0.02), (2, 0.01)])
+def test_ramp_inl(cell, beta):
+    figures = ramp_figures(ramp_run(transfer=bowed(cell, beta))[0])
+    assert figures["inl_pct"] == pytest.approx(ramp_inl(cell, beta), rel=0.01)
+    assert figures["fn_samples"] == 64
+    assert figures["fn_bad_samples"] == 0
+
+
+def test_ramp_sample_off():
+    push = {30: 0.02 * PATH_GAIN}
+    assert ramp_figures(ramp_run(transfer=bowed(1, 0.02), extra=push)[0])["fn_bad_samples"] == 1
+
+
+def test_ramp_wrong_channel():
+    figures = ramp_figures(ramp_run(wrong_chan={40})[0])
+    assert figures["fn_bad_samples"] == 1
+    assert figures["fn_samples"] == 64
+
+
+def test_ramp_channel_spread_and_common_mode():
+    offsets = (0.0, 0.0, 0.0, 0.004)
+    gains = (1.0, 1.0, 1.004, 1.0)
+    figures = ramp_figures(ramp_run(transfer=lambda cell, x, index: CELL_GAIN * gains[cell] * x,
+                                    offsets=offsets, common=(0.0, 0.03, 0.0, -0.01))[0])
+    assert figures["ch_offset_max_pct"] == pytest.approx(100 * 0.003 / (PATH_GAIN * 1.001), rel=0.01)
+    assert figures["ch_gain_max_pct"] == pytest.approx(100 * 0.003 / 1.001, rel=0.01)
+    assert figures["cm_dev_mv"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["held_cm_v"] == pytest.approx(VRST + 0.005, abs=1e-9)
+    assert figures["inl_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["fn_bad_samples"] == 0
+
+
+# ------------------------------------------------------------------------------
+# sine40
+# ------------------------------------------------------------------------------
+
+def sine_input(time):
+    middle = [seconds(edge(slot) + SLOT_TICKS // 2) for slot in (7, 14)]
+    level = np.interp(time, [0, middle[0] - TICK, middle[0] + TICK, middle[1] - TICK, middle[1] + TICK],
+                      [0.4, 0.4, -0.4, -0.4, 0.0])
+    begin = seconds(edge(16))
+    return np.where(time >= begin, 0.4 * np.sin(2 * math.pi * 40e6 * (time - begin)), level)
+
+
+@pytest.mark.parametrize("scale", [1.0, 0.9])
+def test_sine40(scale):
+    gains = (1.0, 1.003, 0.996, 1.001)
+    offsets = (0.01, -0.005, 0.0, 0.003)
+    transfer = lambda cell, x, index: CELL_GAIN * gains[cell] * (scale if index >= 16 else 1.0) * x
+    data, _ = run(sine_input, 46, transfer=transfer, offsets=offsets)
+    figures = benches.sine40(data, seconds(edge(2)), 12, seconds(edge(16)), 30)
+    assert figures["gain_err_db"] == pytest.approx(20 * math.log10(scale), abs=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(scale) + BOXCAR_40MHZ_DB, abs=0.01)
+    assert figures["sine_samples"] == 30
+
+
+# ------------------------------------------------------------------------------
+# mismatch
+# ------------------------------------------------------------------------------
+
+def mismatch_input(time):
+    middle = [seconds(edge(slot) + SLOT_TICKS // 2) for slot in (9, 17)]
+    return np.interp(time, [0, middle[0] - TICK, middle[0] + TICK, middle[1] - TICK, middle[1] + TICK],
+                     [0.0, 0.0, 0.4, 0.4, -0.4])
+
+
+@pytest.mark.parametrize("odd, sign", [(0, 0.75), (2, -0.25)])
+def test_mismatch(odd, sign):
+    gains = [1.0] * 4
+    offsets = [0.0] * 4
+    gains[odd], offsets[odd] = 1.003, 1.6e-3
+    transfer = lambda cell, x, index: CELL_GAIN * gains[cell] * x
+    data, _ = run(mismatch_input, 26, transfer=transfer, offsets=offsets)
+    figures = benches.mismatch(data, seconds(edge(2)), 24)
+    mean_gain = PATH_GAIN * 1.00075
+    assert figures["offset_dev_pct"] == pytest.approx(100 * sign * 1.6e-3 / mean_gain * math.sqrt(4 / 3), rel=0.01)
+    assert figures["gain_dev_pct"] == pytest.approx(100 * sign * 0.003 / 1.00075 * math.sqrt(4 / 3), rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# droop
+# ------------------------------------------------------------------------------
+
+DROOP_RATE = 0.4e-3 / 19e-9
+
+
+@pytest.mark.parametrize("rates", [(DROOP_RATE, 0.0, 0.0, DROOP_RATE / 2), (DROOP_RATE / 2, 0.0, 0.0, DROOP_RATE)])
+def test_droop(rates):
+    data, _ = run(lambda time: np.full_like(time, 0.5), 14, droop=rates, common=(0.0, 0.02, 0.0, -0.035))
+    figures = benches.droop(data, seconds(edge(2)), 12)
+    gain = (CELL_GAIN * 0.5 - DROOP_RATE * 0.5e-9) / 0.5
+    assert figures["droop_pct"] == pytest.approx(100 * DROOP_RATE * 19e-9 / gain, rel=0.01)
+    assert figures["droop_pct"] == pytest.approx(0.05, rel=0.01)
+    assert figures["droop_holds"] == 12
+    assert figures["cm_dev_mv"] == pytest.approx(35.0, rel=1e-6)
+
+
+def test_droop_small_input():
+    data, _ = run(lambda time: np.full_like(time, 0.05), 14)
+    with pytest.raises(MeasureError):
+        benches.droop(data, seconds(edge(2)), 12)
+
+
+# ------------------------------------------------------------------------------
+# settle
+# ------------------------------------------------------------------------------
+
+def settle_input(time):
+    # opposite signs in consecutive windows up to window 11, then +0.5 V
+    corners = [(0.0, 0.5)]
+    for slot in range(1, 13):
+        level = 0.5 if slot % 2 == 0 else -0.5
+        middle = seconds(edge(slot))
+        corners += [(middle - TICK, corners[-1][1]), (middle + TICK, level)]
+    return pwl(corners)(time)
+
+
+@pytest.mark.parametrize("errors", [{6: 1e-3, 8: 0.5e-3}, {6: 0.5e-3, 8: 1e-3}])
+def test_settle(errors):
+    data, _ = run(settle_input, 26, offsets=(0.002,) * 4, extra=errors)
+    figures = benches.settle(data, seconds(edge(2)), seconds(edge(16)), 10)
+    assert figures["err_pct"] == pytest.approx(100 * 1e-3 / PATH_GAIN, rel=0.01)
+    assert figures["settle_channels"] == 2
+
+
+def test_settle_without_error():
+    data, _ = run(settle_input, 26)
+    assert benches.settle(data, seconds(edge(2)), seconds(edge(16)), 10)["err_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settle_needs_held_nodes():
+    data, _ = run(settle_input, 26)
+    for cell in range(4):
+        del data[f"cp{cell}"], data[f"cn{cell}"]
+    with pytest.raises(MeasureError):
+        benches.settle(data, seconds(edge(2)), seconds(edge(16)), 10)
+
+
+def test_settle_no_steady_read_out():
+    data, _ = run(settle_input, 26)
+    with pytest.raises(MeasureError):
+        benches.settle(data, seconds(edge(2)), seconds(edge(40)), 10)
+
+
+# ------------------------------------------------------------------------------
+# residue
+# ------------------------------------------------------------------------------
+
+def residue_input(time):
+    middle = [seconds(edge(slot) + SLOT_TICKS // 2) for slot in (13, 25)]
+    return np.interp(time, [0, middle[0] - TICK, middle[0] + TICK, middle[1] - TICK, middle[1] + TICK],
+                     [0.5, 0.5, -0.5, -0.5, 0.5])
+
+
+@pytest.mark.parametrize("sizes", [(5e-4, 2.5e-4), (2.5e-4, 5e-4)])
+def test_residue(sizes):
+    # windows 14 and 16 are the first after the fall, window 28 the first of cell 0 after the rise
+    extra = {14: sizes[0] * PATH_GAIN, 28: -sizes[1] * PATH_GAIN}
+    data, _ = run(residue_input, 38, offsets=(0.004, -0.002, 0.0, 0.001), extra=extra)
+    figures = benches.residue(data, seconds(edge(2)), 36)
+    assert figures["residue_pct"] == pytest.approx(100 * 5e-4, rel=0.01)
+    # the two cells whose window holds a step have no clean first sample after it
+    assert figures["residue_pairs"] == 6
+
+
+def test_residue_without_residue():
+    data, _ = run(residue_input, 38)
+    assert benches.residue(data, seconds(edge(2)), 36)["residue_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# command line
+# ------------------------------------------------------------------------------
+
+def command(*words):
+    return subprocess.run([sys.executable, "-m", "measure", *map(str, words)], cwd=ROOT, capture_output=True, text=True)
+
+
+def figures_of(output):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in output.splitlines())}
+
+
+def test_command_ramp(tmp_path):
+    path = write_table(tmp_path / "ramp.dat", ramp_run(transfer=bowed(0, 0.02))[0])
+    result = command("ramp", path, f"start={RAMP_START!r}", "slots=64")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["inl_pct"] == pytest.approx(ramp_inl(0, 0.02), rel=0.01)
+    assert figures["fn_bad_samples"] == 0
+
+
+def test_command_garbled_table(tmp_path):
+    lines = [" ".join(HEADER)] + [f"{n}e-10 " + "0.5 " * (len(HEADER) - 2) + "0.5x" for n in range(12)]
+    result = command("ramp", write_lines(tmp_path / "garbled.dat", lines), "start=2e-8", "slots=64")
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:")
+
+
+def test_command_wrong_bench(tmp_path):
+    path = write_table(tmp_path / "ramp.dat", ramp_run()[0])
+    result = command("rampe", path, "start=2e-8", "slots=64")
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:")
+
+
+def test_command_bad_option(tmp_path):
+    path = write_table(tmp_path / "droop.dat", run(lambda time: np.full_like(time, 0.5), 14)[0])
+    for option in ("start=soon", "speed=1"):
+        result = command("droop", path, option)
+        assert result.returncode != 0
+        assert result.stderr.startswith("error:")

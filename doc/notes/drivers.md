@@ -1,0 +1,33 @@
+# Switch drivers: design notes
+
+## 1 N-steer turn-on at the slow corner
+
+The first N-steer driver drove a 4u/24u output inverter straight from the shifter node qb. At ss, -40 C, vdd 3.6 V and vddl 1.08 V it turned on 1.23 ns and off 0.99 ns after its input, so the handover overlap was -0.23 ns (driver bench, schematic). The contested fall of qb was slowed by the 28 um of gate hung on it, and the output PMOS had only vhn - Vtp of drive at -40 C. qb now drives a 1u/4u inverter, and two more stages drive an 80 um output PMOS.
+
+## 2 P-steer turn-on to vlp
+
+The P-steer output NMOS pulls down to vlp with its bulk at vss, so it is left with about 0.5 V of drive at ss, -40 C. In the two-stage P-steer driver the output stage alone took 0.40 ns to turn on and 0.12 ns to turn off at ss, -40 C, 3.6 V, and the overlap fell to 0.04 ns (driver bench, schematic). The output NMOS is now 96 um behind a chain of three inverters.
+
+## 3 Turn-off foot at vddl
+
+A 2 um NMOS with its gate at vddl was placed in series with the first buffer's pull-down, to make the turn-off edge slow down together with the shifter's input pair at low vddl. It did, but it slowed even more at ss, 125 C, where the N-steer overlap grew to 0.72 ns against 0.33 ns at tt (driver bench, schematic). The foot was removed.
+
+## 4 Overlap over the corners
+
+The overlap is a difference of two delays through hv devices, so it scales with their speed. It grows by about 1.6 times from tt to ss, 125 C, while the allowed window of 0.3 to 0.5 ns spans 1.67 times. The sizes are set so that tt sits at the low end. The table lists the overlaps of the driver bench (schematic, vhn 1.8 V and vlp = vdd - 1.5 V unless stated). Four cases miss the window.
+
+| case | N-steer overlap | P-steer overlap | midpoint difference |
+|---|---|---|---|
+| tt, 3.3 V, 27 C | 0.31 ns | 0.35 ns | -31 ps |
+| ss, 3.0 V, -40 C | 0.31 ns | 0.32 ns | -48 ps |
+| ss, 3.0 V, -40 C, vhn 1.6 V | 0.25 ns (miss) | 0.32 ns | -35 ps |
+| ss, 3.0 V, 125 C | 0.51 ns (miss) | 0.53 ns (miss) | -50 ps |
+| ss, 3.0 V, 125 C, vhn 2.0 V | 0.58 ns (miss) | 0.53 ns (miss) | -61 ps |
+| ff, 3.6 V, 125 C | 0.33 ns | 0.39 ns | -17 ps |
+| ss, 3.6 V, -40 C, vddl 1.08 V | 0.14 ns (miss) | 0.14 ns (miss) | -57 ps |
+| sf, 3.3 V, 27 C | 0.28 ns (miss) | 0.31 ns | -27 ps |
+| fs, 3.3 V, 27 C | 0.35 ns | 0.39 ns | -36 ps |
+
+## 5 Supply current
+
+The sixteen drivers draw 549 uA from vdd at tt, against 150 uA in the power budget. The reset drivers take 211 uA, mostly to charge the 0.5 pF of reset switch gates through 3.3 V, the P-steer drivers 166 uA, the N-steer drivers 103 uA and the select drivers 69 uA (driver bench, schematic). The extra 1.3 mW is not yet taken from elsewhere in the budget.
