@@ -25,8 +25,8 @@ pending:
 
 # ramp at typical, with its transfer plot
 ramp-plot: all
-	signoff sim signoff/mooringhold.toml ramp --corner tt
-	$(PYTHON) scripts/plot_ramp.py build/signoff/mooringhold/spec/ramp/tt/ramp.dat doc/ramp_tt.png
+	signoff sim signoff/mooringhold.toml ramp --corner tt --out build/ramp_tt
+	$(PYTHON) scripts/plot_ramp.py build/ramp_tt/spec/ramp/tt/ramp.dat doc/ramp_tt.png
 
 clean:
 	rm -rf build

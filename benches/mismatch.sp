@@ -14,7 +14,7 @@
 .include fixture.inc
 
 * zero, +0.4 V and -0.4 V for five slots each
-VDIFF vdiff 0 PWL(0 0 90.5n 0 90.6n 0.4 140.5n 0.4 140.6n -0.4)
+VDIFF vdiff 0 PWL(0 0 100.5n 0 100.6n 0.4 150.5n 0.4 150.6n -0.4)
 
 .control
 set num_threads=1
@@ -23,7 +23,7 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
 + v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
-tran 50p 210n
+tran 50p 220n
 linearize
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

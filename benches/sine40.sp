@@ -14,8 +14,8 @@
 .include fixture.inc
 
 * +0.4 V and -0.4 V for five slots each, then a 0.4 V 40 MHz sine
-VDC vdc 0 PWL(0 0.4 90.5n 0.4 90.6n -0.4 140.5n -0.4 140.6n 0)
-VSINE vsine 0 SIN(0 0.4 40meg 140.6n)
+VDC vdc 0 PWL(0 0.4 100.5n 0.4 100.6n -0.4 150.5n -0.4 150.6n 0)
+VSINE vsine 0 SIN(0 0.4 40meg 150.6n)
 BDIFF vdiff 0 V=v(vdc)+v(vsine)
 
 .control
@@ -25,7 +25,7 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
 + v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
 + v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
-tran 50p 460n
+tran 50p 470n
 linearize
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

@@ -31,7 +31,10 @@ XMHT hx vcm vss vss sg13_hv_nmos w=0.8u l=1.2u ng=1 as=0.4p ad=0.4p ps=2.6u pd=2
 * rail follower
 XMHO vdd hg vhn vss sg13_hv_nmos w=40u l=0.5u ng=4 as=15p ad=10p ps=63u pd=42u   $ 55 uA (sink plus driver load), density of XMHF
 XMHB vhn nb vss vss sg13_hv_nmos w=6u l=2u ng=1 as=3p ad=3p ps=13u pd=13u   $ 30 uA standing sink
-XCH vhn vss cap_cmim w=80u l=80u   $ 9.6 pF
+XCH1 vhn vss cap_cmim w=80u l=80u   $ four 9.6 pF units, 0.3 pC N-steer edges move the rail under 10 mV
+XCH2 vhn vss cap_cmim w=80u l=80u
+XCH3 vhn vss cap_cmim w=80u l=80u
+XCH4 vhn vss cap_cmim w=80u l=80u
 
 * ------------------------------------------------------------------------------
 * vlp: source margin, p-steer and follower replicas at I_CM/10
@@ -46,7 +49,10 @@ XMLK lg ncm vss vss sg13_hv_nmos w=4u l=2u ng=1 as=2p ad=2p ps=9u pd=9u   $ I_CM
 * rail follower
 XMLO vss lg vlp vlp sg13_hv_pmos w=20u l=0.5u ng=4 as=7.5p ad=5p ps=33u pd=22u   $ 58 uA (source plus driver load), own well
 XMLB vlp pcm vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=5p ad=2.5p ps=22u pd=11u   $ two cmsource fingers, 28 uA
-XCL vlp vdd cap_cmim w=80u l=80u   $ 9.6 pF to vdd, the rail is read against vdd
+XCL1 vlp vdd cap_cmim w=80u l=80u   $ four 9.6 pF units to vdd, the rail is read against vdd
+XCL2 vlp vdd cap_cmim w=80u l=80u
+XCL3 vlp vdd cap_cmim w=80u l=80u
+XCL4 vlp vdd cap_cmim w=80u l=80u
 
 * ------------------------------------------------------------------------------
 * vrst: vcm + 0.25 V

@@ -9,9 +9,10 @@ The same deck converged at vcm = 1.55 V.
 Cause: gmin and source stepping lost their way in the cross-coupled level shifters
 and the sequencer's flops, which have more than one solution while the supplies step.
 
-Fix: every bench runs with `rshunt=1e12`, a 1 Tohm resistor from each node to ground
+Fix: every bench runs with `rshunt=1e10`, a 10 Gohm resistor from each node to ground
 that gives the Newton iteration a path on nodes that are only held by off devices.
-It draws 1.75 pA from a held node, against nanoamperes of switch leakage.
+1 Tohm was tried first and still failed on 10 of 64 mismatch samples at tt and ss_cold.
+The shunt draws 175 pA from a held node, which moves it by 1.3 uV over the hold.
 
 ## Measures evaluated twice
 
@@ -34,3 +35,30 @@ looked wrong by a few percent.
 Fix: windows whose input moves faster than 1 V/ns within 0.5 ns of the window are left
 out of every level-based figure, and the residue takes only consecutive windows of a
 cell. The settle figure compares read-outs through the held value, not the input.
+
+## First window after reset
+
+Symptom: droop read 0.58% at tt once the benches were shortened to start at 40 ns,
+where it had read 0.07%.
+
+Cause: the first window after the reset phases end sees the shared transconductor nodes
+still settling from the reset state, and its hold moved by 0.58%. Every later hold moved
+by 0.05 to 0.07%.
+
+Fix: every bench measures from 50 ns, after the first window, and the mismatch and sine
+stimuli start their level changes 10 ns later so that each channel still has a clean
+sample at each level.
+
+## Memory through the transconductor output
+
+Symptom: the residue bench reads 0.25% to 0.71% of full scale, against the 0.01% held,
+although the reset settles with a time constant of 0.3 ns.
+
+Cause: the sample that differs is a cell's first after a sign change, and its error
+follows the previous window of another cell. At each handover y moves with the signal
+current by the change of the N-steer switch's gate-source voltage, and the charge of
+the capacitance on y (about 200 fF) is taken from the new cell. The error is about the
+time constant of y (0.1 ns) over the 10 ns window. A ramp fits it out as gain.
+
+Fix: not made yet. The y and z nodes need less capacitance or a switch stage whose
+source does not move with the signal current.
