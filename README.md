@@ -29,7 +29,38 @@ inn --+-> [ gm ] --yp,yn--> [ core: 4 x cell ] --cp0..3,cn0..3--> [ mux ] --> ou
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads: no layout is drawn yet, and no figure comes from the model. The table gives each row's worst figure in the CI run of 22 December 2026, over the corners and samples that the row names.
+
+| row | limit | worst | unit | where | status |
+|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 |  | tt | met on the schematic |
+| function | at most 0 | 0 |  | tt | met on the schematic |
+| inl | at most 0.5 | 0.13732 | % | ss_cold | met on the schematic |
+| offset_sigma | at most 0.1 | 0.13019 | % | ss_hot, sigma of 16 samples | missed on the schematic |
+| gain_mismatch_sigma | at most 0.15 | 0.4242 | % | ss_cold, sigma of 16 samples | missed on the schematic |
+| gain_40mhz | at least -0.5, at most 0.5 | -0.32152 | dB | ss_cold | met on the schematic |
+| droop | at most 0.1 | 0.078867 | % | ss_cold | met on the schematic |
+| mux_settling | at most 0.1 | 0.058283 | % | ff_hot | met on the schematic |
+| power | at most 12 | 11.195 | mW | tt | met on the schematic |
+| held_cm | at most 200 | 118.62 | mV | ff_hot | met on the schematic |
+| inl_typ_stretch | at most 0.25 | 0.12743 | % | tt | met on the schematic (stretch) |
+| loop_phase_margin | at least 60 | 63.776 | deg | ff_hot | met on the schematic |
+| bias_startup | at most 5 | 0.14046 | us | ss_hot t_ramp=1e-08 | met on the schematic |
+| model_agreement | at most 0.2 |  | % |  | not measured |
+| sfdr_stretch | at least 55 |  | dB |  | not measured (stretch) |
+| sequencer_bench | at most 0 |  |  |  | not measured |
+| sequencer_reset | at most 0 |  |  |  | not measured |
+| sequencer_routing | at most 0 |  |  |  | not measured |
+| sequencer_setup | at least 0 |  | ns |  | not measured |
+| sequencer_hold | at least 0 |  | ns |  | not measured |
+| channel_offset_spread | at most 0.1 | 0.0054425 | % | ss_hot | met on the schematic |
+| channel_gain_spread | at most 0.15 | 0.016611 | % | ss_cold | met on the schematic |
+| reset_residue | at most 0.01 | 1.1931 | % | ss_cold | missed on the schematic |
+| held_cm_vcm | at most 200 | 185.88 | mV | ff_hot vcm=1.55 | met on the schematic |
+
+The transfer and INL of the ramp at tt, from `make ramp-plot` (schematic), are shown below.
+
+![ramp at tt](doc/ramp_tt.png)
 
 ## 3 Getting started
 
@@ -71,7 +102,21 @@ The IP has the pins in the table below.
 
 ## 5 Run times
 
-RUNTIME_TABLE
+Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in the CI run of 22 December 2026 on 8 cores, taken from the start and end of each run folder, and the whole CI run's wall time. Up to five other single-threaded ngspice runs shared the machine during that run, so the times read somewhat high (the ramp took 11 minutes at tt on a quiet machine).
+
+| bench | runs | minutes a run | minutes in all |
+|---|---|---|---|
+| droop | 12 | 2.7 | 32.8 |
+| mismatch | 64 | 4.2 | 268.1 |
+| ramp | 4 | 17.2 | 68.8 |
+| residue | 4 | 5.8 | 23.1 |
+| settle | 4 | 4.5 | 18.1 |
+| sine40 | 4 | 8.4 | 33.5 |
+| stability | 4 | 0.1 | 0.4 |
+| startup | 8 | 0.0 | 0.3 |
+| all benches | | | 445 |
+
+The whole CI run (tool installs, build, tests and sign-off) took 62m41.619s of wall time on 8 cores, over the 30-minute aim and inside the 120-minute limit. On a 2-core machine the sign-off alone would take about four times as long.
 
 ## 6 Repository
 
