@@ -68,7 +68,7 @@ schematic.
      - Reset residue at 45% clock duty, tau of 0.45 ns leaves 0.013%.
      - minor
      - Reset switch sized for tau below 0.4 ns.
-     - residue bench at 45% duty, four corners (row reset_residue). Reset tau 0.31 to 0.33 ns at 2.7 pF (operating point at tt and ss_cold). The residue row itself is open, see R10.
+     - residue bench at 45% duty, four corners (row reset_residue). Reset tau 0.31 to 0.33 ns at 2.7 pF, from the on-resistance in an operating-point deck run by hand at tt and ss_cold on the schematic cell (not a committed bench). The residue row itself is open, see R10.
    * - R8
      - vlp rail current of about 30 uA lifts a weak follower rail and collapses I_P.
      - minor
@@ -98,7 +98,7 @@ schematic.
        and move vrst by -90 to +150 mV.
      - serious
      - The step is made from a replica that tracks the cell's common mode.
-     - front_dc block bench prints vrst: 1.741 to 1.770 V at the four corners. Open at the
+     - front_dc block bench, run by hand at each corner on the schematic, prints vrst: 1.741 to 1.770 V at the four corners. Open at the
        ff, 3.6 V, -40 C crossing, where it reads 1.784 V. Row held_cm_vcm covers the effect.
    * - R13
      - A full-scale step inside a window makes every residue sample wrong by 1.6%.

@@ -19,8 +19,8 @@ PMOS bias from nb.
 
 The slot outputs come from a second four-flop register that is loaded with the ring's
 next state and drives only the outputs and the reset-phase logic, so that every slot line
-has the same cell and load (slot-to-slot skew 0.9 ps at tt, against 20 ps from the ring
-itself). Every flop resets asynchronously: the ring and the output register to 0001 and
+has the same cell and load (slot-to-slot skew 0.9 ps at tt in the seq_reset bench on the
+mapped netlist, against 20 ps from the ring itself). Every flop resets asynchronously: the ring and the output register to 0001 and
 chan to 2, and the synchronized reset, not the rst_n pin, releases them. All four
 reset phases are held high while rst_n is asserted and until the first falling clock edge
 after its release, so every held node sits at vrst during reset and cell 3's first window
