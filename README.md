@@ -66,8 +66,9 @@ The transfer and INL of the ramp at tt, from `make ramp-plot` (schematic), are s
 
 The tools are ngspice, Yosys, Icarus Verilog, Python 3 with NumPy, Matplotlib and pytest,
 the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command, which
-must be installed. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line
-of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+must be installed. Only a run whose last line begins with `SIGNOFF PASS` is signed off. A last
+line that begins with `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`;
+`SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
 To run the ramp at the typical corner and plot its transfer (written to `doc/ramp_tt.png`):
 
