@@ -29,7 +29,7 @@ inn --+-> [ gm ] --yp,yn--> [ core: 4 x cell ] --cp0..3,cn0..3--> [ mux ] --> ou
 
 ## 2 Results
 
-Every figure below is from the schematic with estimated wire loads: no layout is drawn yet, and no figure comes from the model. The table gives each row's worst figure in the CI run of 22 December 2026, over the corners and samples that the row names.
+Every figure below is from the schematic with estimated wire loads: no layout is drawn yet, and no figure comes from the model. The table gives each row's worst figure in the CI run of 23 December 2026, over the corners and samples that the row names.
 
 | row | limit | worst | unit | where | status |
 |---|---|---|---|---|---|
@@ -103,21 +103,21 @@ The IP has the pins in the table below.
 
 ## 5 Run times
 
-Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in the CI run of 22 December 2026 on 8 cores, taken from the start and end of each run folder, and the whole CI run's wall time. Up to five other single-threaded ngspice runs shared the machine during that run, so the times read somewhat high (the ramp took 11 minutes at tt on a quiet machine).
+Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in the CI run of 23 December 2026 on 8 cores, taken from the start and end of each run folder, and the whole CI run's wall time. Up to seven other single-threaded ngspice runs shared the machine during that run, so the times read somewhat high (the ramp took 11 minutes at tt on a quiet machine).
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| droop | 12 | 2.7 | 32.8 |
-| mismatch | 64 | 4.2 | 268.1 |
-| ramp | 4 | 17.2 | 68.8 |
-| residue | 4 | 5.8 | 23.1 |
-| settle | 4 | 4.5 | 18.1 |
-| sine40 | 4 | 8.4 | 33.5 |
-| stability | 4 | 0.1 | 0.4 |
-| startup | 8 | 0.0 | 0.3 |
-| all benches | | | 445 |
+| droop | 12 | 2.4 | 28.4 |
+| mismatch | 64 | 3.8 | 243.4 |
+| ramp | 4 | 13.6 | 54.6 |
+| residue | 4 | 4.6 | 18.2 |
+| settle | 4 | 3.8 | 15.1 |
+| sine40 | 4 | 7.5 | 30.2 |
+| stability | 4 | 0.1 | 0.3 |
+| startup | 8 | 0.0 | 0.2 |
+| all benches | | | 390 |
 
-The whole CI run (tool installs, build, tests and sign-off) took 62m41.619s of wall time on 8 cores, over the 30-minute aim and inside the 120-minute limit. On a 2-core machine the sign-off alone would take about four times as long.
+The whole CI run (tool installs, build, tests and sign-off) took 54m44.747s of wall time on 8 cores (399 CPU-minutes), over the 30-minute aim and inside the 120-minute limit. On a 2-core machine the sign-off alone would take about four times as long.
 
 ## 6 Repository
 
