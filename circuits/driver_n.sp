@@ -5,25 +5,25 @@
 .subckt driver_n vddl vdd vss in vhi vlo out
 
 * input complement
-XMI1  inb  in   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMI1  inb  in   vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   $ minimum width, XMB's gate is its only load
 XMI2  inb  in   vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=5u pd=5u                 $ complement for XMB, fanout of one
 
 * level shifter
 XMA   a    in   vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=2p ad=2p ps=9u pd=9u                 $ pulls qb down against XMPA in 0.13 ns at tt, 0.29 ns at ss -40 C 3.6 V (shifter table)
-XMB   b    inb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=2p ad=2p ps=9u pd=9u
+XMB   b    inb  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=2p ad=2p ps=9u pd=9u   $ as XMA
 XMCA  qb   vddl a    vss  sg13_hv_nmos w=20u l=0.45u ng=2 as=10p ad=5p ps=42u pd=21u             $ gate at vddl keeps the thin oxide under vddl, 20 um still flips at 1.08 V against 3.6 V
-XMCB  q    vddl b    vss  sg13_hv_nmos w=20u l=0.45u ng=2 as=10p ad=5p ps=42u pd=21u
+XMCB  q    vddl b    vss  sg13_hv_nmos w=20u l=0.45u ng=2 as=10p ad=5p ps=42u pd=21u   $ as XMCA
 XMPA  qb   q    vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u             $ weak latch, qb rises 0.4 ns later than it falls (shifter table, tt)
-XMPB  q    qb   vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMPB  q    qb   vdd  vdd  sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   $ as XMPA
 
 * The turn-on edge comes from the fast, contested fall of qb and the turn-off
 * edge from its slow latch rise, so the switch turns off about 0.3 ns after
 * the next cell's switch turns on.
 
 * buffers
-XMN1  d1   qb   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XMN1  d1   qb   vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   $ minimum width, keeps the load on qb light with XMP1
 XMP1  d1   qb   vdd  vdd  sg13_hv_pmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u                 $ light load on qb, slow fall widens the overlap
-XMN2  d2   d1   vss  vss  sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+XMN2  d2   d1   vss  vss  sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u   $ turn-on path, pulls d2 and the 80 um gate of XMP3 low; with XMP3 it sets the turn-on delay and so the overlap
 XMP2  d2   d1   vdd  vdd  sg13_hv_pmos w=16u l=0.45u ng=2 as=8p ad=4p ps=34u pd=17u              $ fanout 5 into the output gates
 
 * output inverter

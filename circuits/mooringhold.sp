@@ -61,21 +61,21 @@ XDS3 vddl vdd vss slot1 vdd vss sel3 driver_s
 
 * wire load estimates
 XCWS0 slot0 vss cparasitic c=30f   $ estimate: 200 um of Metal3 to four drivers
-XCWS1 slot1 vss cparasitic c=30f
-XCWS2 slot2 vss cparasitic c=30f
-XCWS3 slot3 vss cparasitic c=30f
+XCWS1 slot1 vss cparasitic c=30f   $ as XCWS0
+XCWS2 slot2 vss cparasitic c=30f   $ as XCWS0
+XCWS3 slot3 vss cparasitic c=30f   $ as XCWS0
 XCWHP0 cp0 vss cparasitic c=25f    $ estimate: 150 um from the core to the mux
-XCWHP1 cp1 vss cparasitic c=25f
-XCWHP2 cp2 vss cparasitic c=25f
-XCWHP3 cp3 vss cparasitic c=25f
-XCWHN0 cn0 vss cparasitic c=25f
-XCWHN1 cn1 vss cparasitic c=25f
-XCWHN2 cn2 vss cparasitic c=25f
-XCWHN3 cn3 vss cparasitic c=25f
+XCWHP1 cp1 vss cparasitic c=25f   $ as XCWHP0
+XCWHP2 cp2 vss cparasitic c=25f   $ as XCWHP0
+XCWHP3 cp3 vss cparasitic c=25f   $ as XCWHP0
+XCWHN0 cn0 vss cparasitic c=25f   $ as XCWHP0
+XCWHN1 cn1 vss cparasitic c=25f   $ as XCWHP0
+XCWHN2 cn2 vss cparasitic c=25f   $ as XCWHP0
+XCWHN3 cn3 vss cparasitic c=25f   $ as XCWHP0
 XCWVH vhn vss cparasitic c=60f     $ estimate: driver rail along 16 drivers
-XCWVL vlp vss cparasitic c=60f
+XCWVL vlp vss cparasitic c=60f   $ as XCWVH
 XCWVR vrst vss cparasitic c=60f    $ estimate: reset rail along the core
 XCWIP inp vss cparasitic c=20f     $ estimate: pad to transconductor
-XCWIN inn vss cparasitic c=20f
+XCWIN inn vss cparasitic c=20f   $ as XCWIP
 
 .ends mooringhold
