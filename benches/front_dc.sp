@@ -12,6 +12,7 @@
 .include ../circuits/levels.sp
 .include ../circuits/bias.sp
 .include ../circuits/gm.sp
+.include ../circuits/cell.sp
 
 .options method=gear reltol=1e-4
 .param vdd=3.3 vcm=1.5 vheld=1.75
@@ -35,11 +36,8 @@ XLEV vdd 0 vcm nb vds pcm vhn vlp vrst levels
 IHN vhn 0 25u
 ILP vdd vlp 30u
 
-* one cell's steering pair, held nodes at the reset level
-XNSP hp vhn ysp 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=6u ad=10u ps=26u pd=21u
-XNSN hn vhn ysn 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=6u ad=10u ps=26u pd=21u
-XPSP hp vlp zsp vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12u ad=10u ps=48u pd=42u
-XPSN hn vlp zsn vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12u ad=10u ps=48u pd=42u
+* one cell of the core, steering on and reset off, held nodes at the reset level
+XCELL vdd 0 ysp ysn zsp zsn vrst vhn vlp vdd hp hn cell
 VSYP ysp yp 0
 VSYN ysn yn 0
 VSZP zp zsp 0
@@ -49,9 +47,9 @@ VHN hn 0 {vheld}
 
 .control
 set num_threads=1
-save v(vdiff) v(vds) v(vhn) v(vlp) v(vrst) v(yp) v(yn) v(zp) v(zn) v(xgm.xp) v(xgm.xn) v(vdd)
+save v(vdiff) v(vds) v(vhn) v(vlp) v(vrst) v(yp) v(yn) v(zp) v(zn) v(xgm.xsp.x) v(xgm.xsn.x) v(vdd)
 + i(VSYP) i(VSYN) i(VSZP) i(VSZN) i(VDD)
-+ @n.xgm.xmcp.nsg13_hv_nmos[vdss] @n.xgm.xmcn.nsg13_hv_nmos[vdss]
++ @n.xgm.xsp.xmc.nsg13_hv_nmos[vdss] @n.xgm.xsn.xmc.nsg13_hv_nmos[vdss]
 + @n.xcm.xmpp.nsg13_hv_pmos[vdss] @n.xcm.xmpn.nsg13_hv_pmos[vdss]
 
 * operating point at zero input
@@ -79,8 +77,8 @@ let gm_d_us = slope * 1e6
 let gm_nl_pct = 100 * vecmax(abs(residue)) / (slope * 1.0)
 
 * headroom over the sweep
-let ymp = v(yp) - v(xgm.xp) - abs(@n.xgm.xmcp.nsg13_hv_nmos[vdss])
-let ymn = v(yn) - v(xgm.xn) - abs(@n.xgm.xmcn.nsg13_hv_nmos[vdss])
+let ymp = v(yp) - v(xgm.xsp.x) - abs(@n.xgm.xsp.xmc.nsg13_hv_nmos[vdss])
+let ymn = v(yn) - v(xgm.xsn.x) - abs(@n.xgm.xsn.xmc.nsg13_hv_nmos[vdss])
 let zmp = v(vdd) - v(zp) - abs(@n.xcm.xmpp.nsg13_hv_pmos[vdss])
 let zmn = v(vdd) - v(zn) - abs(@n.xcm.xmpn.nsg13_hv_pmos[vdss])
 let y_margin_v = vecmin(ymp)

@@ -11,6 +11,8 @@
 .include ../circuits/cmsource.sp
 .include ../circuits/levels.sp
 .include ../circuits/bias.sp
+.include ../circuits/gm.sp
+.include ../circuits/core.sp
 
 .options method=gear reltol=1e-4
 .param vdd=3.3 vcm=1.5 vheld=1.75
@@ -21,27 +23,21 @@ VDD vdd 0 {vdd}
 VCM vcm 0 {vcm}
 VHLD held 0 {vheld}
 
-* The probe has to sit between a booster and its cascode gate, which are one
-* net inside gm and bias, so each loop is rebuilt here from the booster cell
-* and the device lines of gm.sp and bias.sp. Keep the two in step.
+* Each loop is opened between a booster's output (go) and the cascode gate it
+* drives (gc), which the circuit files bring out as two ports of gm_side and
+* cmreplica. The probe's voltage source joins them; its current source injects.
 
 * ------------------------------------------------------------------------------
 * bias with the common-mode replica loop opened
 * ------------------------------------------------------------------------------
-XBIAS vdd 0 vcm nb pb pcmb vds bias
-XRP pcm pcm vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=2.5p ad=2.5p ps=11u pd=11u
-XRC pcm rgl rx 0 sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u
-XRT rx vcm 0 0 sg13_hv_nmos w=0.8u l=1.2u ng=1 as=0.4p ad=0.4p ps=2.6u pd=2.6u
-XBR vdd 0 vds rx rgo nb booster
-XCRG rgo 0 cap_cmim w=14u l=14u
+XREF vdd 0 nb pb vds bias_ref
+XREP vdd 0 vcm vds nb pcm rgo rgl cmreplica
 VPR rgo rgl dc 0 ac {(loop == 3) * (1 - inject)}
 IPR 0 rgo dc 0 ac {(loop == 3) * inject}
 
-* pcm loads
+* pcm, vhn, vlp and vrst loads, mean driver currents on the rails
 XCM vdd pcm zp zn cmsource
 XLEV vdd 0 vcm nb vds pcm vhn vlp vrst levels
-XPSP held vlp zp vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12u ad=10u ps=48u pd=42u
-XPSN held vlp zn vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12u ad=10u ps=48u pd=42u
 IHN vhn 0 25u
 ILP vdd vlp 30u
 
@@ -54,24 +50,22 @@ RINP srcp inp 50
 RINN srcn inn 50
 
 * high-current side
-XTP xp inp 0 0 sg13_hv_nmos w=8u l=1.2u ng=10 as=2.4p ad=2p ps=15.6u pd=13u
-XCP yp gpl xp 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=10p ad=5p ps=42u pd=21u
-XBP vdd 0 vds xp gpo nb booster
-XCGP gpo 0 cap_cmim w=6.5u l=6.5u
+XSP vdd 0 inp yp vds nb gpo gpl gm_side
 VPP gpo gpl dc 0 ac {(loop == 1) * (1 - inject)}
 IPP 0 gpo dc 0 ac {(loop == 1) * inject}
-XNSP held vhn yp 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=6u ad=10u ps=26u pd=21u
-CYP yp 0 40f   $ estimate: yp wiring to four cells
 
 * low-current side
-XTN xn inn 0 0 sg13_hv_nmos w=8u l=1.2u ng=10 as=2.4p ad=2p ps=15.6u pd=13u
-XCN yn gnl xn 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=10p ad=5p ps=42u pd=21u
-XBN vdd 0 vds xn gno nb booster
-XCGN gno 0 cap_cmim w=6.5u l=6.5u
+XSN vdd 0 inn yn vds nb gno gnl gm_side
 VPN gno gnl dc 0 ac {(loop == 2) * (1 - inject)}
 IPN 0 gno dc 0 ac {(loop == 2) * inject}
-XNSN held vhn yn 0 sg13_hv_nmos w=20u l=0.5u ng=2 as=6u ad=10u ps=26u pd=21u
-CYN yn 0 40f   $ estimate: yn wiring to four cells
+
+* ------------------------------------------------------------------------------
+* the core as the loops see it in a window: cell 0 integrating, cells 1 to 3
+* holding, every reset off, held nodes at the middle of their ramp
+* ------------------------------------------------------------------------------
+XCORE vdd 0 yp yn zp zn vrst
++ vhn 0 0 0 vlp vdd vdd vdd vdd vdd vdd vdd
++ held held held held held held held held core
 
 .control
 set num_threads=1

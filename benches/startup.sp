@@ -35,17 +35,17 @@ CVDS vds 0 50f   $ estimate: four booster input gates and wiring
 
 .control
 set num_threads=1
-save v(vdd) @n.xbias.xmpb.nsg13_hv_pmos[ids] @n.xbias.xmpa.nsg13_hv_pmos[ids]
-+ @n.xbias.xmnd.nsg13_hv_nmos[ids] @n.xbias.xmpv.nsg13_hv_pmos[ids] @n.xbias.xmrp.nsg13_hv_pmos[ids]
+save v(vdd) @n.xbias.xref.xmpb.nsg13_hv_pmos[ids] @n.xbias.xref.xmpa.nsg13_hv_pmos[ids]
++ @n.xbias.xref.xmnd.nsg13_hv_nmos[ids] @n.xbias.xref.xmpv.nsg13_hv_pmos[ids] @n.xbias.xrep.xmrp.nsg13_hv_pmos[ids]
 run
 
 * generator currents against their final values
 let last = length(v(vdd)) - 1
-let imaster = abs(@n.xbias.xmpa.nsg13_hv_pmos[ids])
-let ipb = abs(@n.xbias.xmpb.nsg13_hv_pmos[ids])
-let inb = abs(@n.xbias.xmnd.nsg13_hv_nmos[ids])
-let ivds = abs(@n.xbias.xmpv.nsg13_hv_pmos[ids])
-let ipcm = abs(@n.xbias.xmrp.nsg13_hv_pmos[ids])
+let imaster = abs(@n.xbias.xref.xmpa.nsg13_hv_pmos[ids])
+let ipb = abs(@n.xbias.xref.xmpb.nsg13_hv_pmos[ids])
+let inb = abs(@n.xbias.xref.xmnd.nsg13_hv_nmos[ids])
+let ivds = abs(@n.xbias.xref.xmpv.nsg13_hv_pmos[ids])
+let ipcm = abs(@n.xbias.xrep.xmrp.nsg13_hv_pmos[ids])
 let tstop = time[last]
 let settle_us = tstop * 1e6
 
@@ -65,6 +65,7 @@ if imaster[last] > 5e-6 & ipcm[last] > 2e-6
   meas tran tlast when err=0.05 cross=last
   if t90 > 0 & tlast > 0
     let settle_us = (tlast - t90) * 1e6
+    * settled before the supply reached 90%: the generator followed the ramp
     if settle_us < 0
       let settle_us = 0
     end

@@ -2,7 +2,7 @@
 * bias.sp        beta-multiplier bias with common-mode replica
 * ==============================================================================
 
-.subckt bias vdd vss vcm nb pb pcm vds
+.subckt bias_ref vdd vss nb pb vds
 
 * beta multiplier
 XMNA nm nm vss vss sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u   $ 10 A/m at l 4 um, strong inversion so I_B R follows 1/mobility
@@ -25,11 +25,25 @@ XMPV vds pb vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=6p ad=3p ps=26u pd=13u   $ I
 XRDS vds vss vss rppd w=1u l=38.5u   $ same strip as XRS, so vds = I_B R tracks 1/(mobility R)
 XCDS vds vss cap_cmim w=30u l=30u   $ 1.35 pF, filters the resistor and input kickback
 
-* common-mode replica at one tenth
-XMRP pcm pcm vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=2.5p ad=2.5p ps=11u pd=11u   $ one cmsource finger
-XMRC pcm rg rx vss sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u   $ tenth of a gm cascode
-XMRT rx vcm vss vss sg13_hv_nmos w=0.8u l=1.2u ng=1 as=0.4p ad=0.4p ps=2.6u pd=2.6u   $ one gm triode finger
-XBR vdd vss vds rx rg nb booster
-XCRG rg vss cap_cmim w=14u l=14u   $ 0.29 pF, puts the replica loop near 40 MHz, its small cascode leaves it fast otherwise
+.ends bias_ref
 
+* ------------------------------------------------------------------------------
+* Common-mode replica at one tenth. go is the booster output and gc the
+* replica cascode's gate: one net in bias, two so that the stability bench can
+* open the loop between them.
+* ------------------------------------------------------------------------------
+.subckt cmreplica vdd vss vcm vds nb pcm go gc
+XMRP pcm pcm vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=2.5p ad=2.5p ps=11u pd=11u   $ one cmsource finger
+XMRC pcm gc rx vss sg13_hv_nmos w=2u l=0.5u ng=1 as=1p ad=1p ps=5u pd=5u   $ tenth of a gm cascode
+XMRT rx vcm vss vss sg13_hv_nmos w=0.8u l=1.2u ng=1 as=0.4p ad=0.4p ps=2.6u pd=2.6u   $ one gm triode finger
+XBR vdd vss vds rx go nb booster
+XCRG go vss cap_cmim w=14u l=14u   $ 0.29 pF, puts the replica loop near 40 MHz, its small cascode leaves it fast otherwise
+.ends cmreplica
+
+* ------------------------------------------------------------------------------
+* The bias block: references and the replica with its loop closed
+* ------------------------------------------------------------------------------
+.subckt bias vdd vss vcm nb pb pcm vds
+XREF vdd vss nb pb vds bias_ref
+XREP vdd vss vcm vds nb pcm rg rg cmreplica
 .ends bias

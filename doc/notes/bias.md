@@ -10,4 +10,4 @@ The first startup deck ramped vcm together with vdd. On the 100 us ramp the pcm 
 
 ## 3 Replica loop stability
 
-After the boosters were made faster, the replica loop (booster, a tenth of a cascode and one triode finger) showed a phase margin of -18 deg at tt in the stability bench. Its cascode gate is small, so the loop crossed unity near 800 MHz, above the parasitic poles. A 0.29 pF MIM capacitor on the replica cascode gate moves the crossing to about 40 MHz with 80 deg or more at every corner.
+After the boosters were made faster, the replica loop (booster, a tenth of a cascode and one triode finger) showed a phase margin of -18 deg at tt in the stability bench. Its cascode gate is small, so the loop crossed unity near 800 MHz, above the parasitic poles. A 0.29 pF MIM capacitor on the replica cascode gate moves the crossing to 30 to 57 MHz with 79 to 84 deg over the four corners (stability bench, schematic, 23 December 2026).

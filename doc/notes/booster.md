@@ -6,4 +6,4 @@ With the cascode PMOS of the mirror load in the vdd well, the output could not r
 
 ## 2 Mirror pole and loop bandwidth
 
-A 10 uA tail gave a loop crossing of 80 to 100 MHz in gm. Doubling the current and keeping the 6u/1u mirror devices raised the crossing to 210 MHz but left 45 deg, because the mirror pole sat near 200 MHz. The mirror was made 2u/0.5u at 10 uA, which puts its pole near 1 GHz. The remaining parasitic poles (fold nodes and the triode drain) still cost about 40 deg at 300 MHz, so each gm booster output carries a 63 fF MIM capacitor. The loops then cross at 85 to 190 MHz with 64 to 76 deg over the four corners.
+A 10 uA tail gave a loop crossing of 80 to 100 MHz in gm. Doubling the current and keeping the 6u/1u mirror devices raised the crossing to 210 MHz but left 45 deg, because the mirror pole sat near 200 MHz. The mirror was made 2u/0.5u at 10 uA, which puts its pole near 1 GHz. The remaining parasitic poles (fold nodes and the triode drain) still cost about 40 deg at 300 MHz, so each gm booster output carries a 63 fF MIM capacitor. The loops then cross at 83 to 187 MHz with 64 to 76 deg over the four corners (stability bench with the whole core as load, schematic, 23 December 2026).

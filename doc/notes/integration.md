@@ -62,3 +62,21 @@ time constant of y (0.1 ns) over the 10 ns window. A ramp fits it out as gain.
 
 Fix: not made yet. The y and z nodes need less capacitance or a switch stage whose
 source does not move with the signal current.
+
+## Copied device lines in the stability and front-end benches
+
+Symptom: on reading the benches again, the steering switches that load yp, yn, zp and zn
+in the stability and front_dc benches carried junction areas such as `as=6u`, a million
+times the cell's `as=6p`, and the stability bench rebuilt both transconductor sides and the
+common-mode replica from copied device lines that had to be kept in step by hand.
+
+Cause: the booster output and the cascode gate it drives were one net inside gm and bias,
+so the only way to open a loop for the probe was to copy the devices, and the switches were
+copied along with them with a unit slip.
+
+Fix: gm is made of two gm_side instances and bias of bias_ref and cmreplica, each with the
+booster output (go) and the cascode gate (gc) as separate ports, joined in gm and bias.
+The stability bench opens each loop between them and loads y and z with the real core, and
+front_dc loads them with one real cell. front_dc's figures did not move; the smallest phase
+margin went from 63.8 deg to 64.1 deg at ff_hot (stability bench, schematic, 23 December
+2026).
