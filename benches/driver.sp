@@ -9,6 +9,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .options method=gear reltol=1e-4
 
+.include ../circuits/shifter.sp
 .include ../circuits/driver_n.sp
 .include ../circuits/driver_p.sp
 .include ../circuits/driver_r.sp

@@ -10,6 +10,7 @@
 .options method=gear reltol=1e-4
 
 .include ../circuits/mux.sp
+.include ../circuits/shifter.sp
 .include ../circuits/driver_s.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -9,6 +9,7 @@
 .include levels.sp
 .include core.sp
 .include mux.sp
+.include shifter.sp
 .include driver_n.sp
 .include driver_p.sp
 .include driver_r.sp

@@ -34,6 +34,8 @@ rising edge first (N-steer on early, off late). driver_p is inverting with its f
 first (the PMOS P-steer gate goes low early and high late). driver_r is inverting (the PMOS
 reset gate is low while rst_ph is high). driver_s is non-inverting with its falling edge first,
 so the select switches break before they make.
+The four drivers share one input stage, the level shifter from vddl, which is a leaf cell
+of its own (shifter).
 
 ## 4 Benches and rows added
 
