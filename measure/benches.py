@@ -30,21 +30,28 @@ def _channels(samples):
 
 def _handover_swing(table, name, edges):
     """Largest move of a node within 1 ns of each window edge, from its level 1.5 ns before."""
-    worst = 0.0
+    worst, counted = 0.0, 0
     for edge in edges:
         before = timing.value_at(table, name, edge - 1.5e-9)
         inside = (table["time"] > edge - 1e-9) & (table["time"] < edge + 1e-9)
         if np.any(inside):
             worst = max(worst, float(np.max(np.abs(table[name][inside] - before))))
+            counted += 1
+    if counted == 0:
+        raise MeasureError(f"no window edge with points of {name} around it")
     return worst
 
 
 def _cycle_ripple(table, name, start, stop, cycle=40e-9):
-    worst, begin = 0.0, start
+    worst, begin, counted = 0.0, start, 0
     while begin + cycle <= stop:
         inside = (table["time"] >= begin) & (table["time"] < begin + cycle)
-        worst = max(worst, float(np.ptp(table[name][inside])))
+        if np.any(inside):
+            worst = max(worst, float(np.ptp(table[name][inside])))
+            counted += 1
         begin += cycle
+    if counted == 0:
+        raise MeasureError(f"no whole cycle of {name} between {start:g} s and {stop:g} s")
     return worst
 
 

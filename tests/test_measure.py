@@ -426,6 +426,36 @@ def test_ramp_channel_spread_and_common_mode():
     assert figures["fn_bad_samples"] == 0
 
 
+@pytest.mark.parametrize("spike_cycle", [0, 1])
+def test_cycle_ripple_takes_the_worst_cycle(spike_cycle):
+    time = np.arange(0, 80.05e-9, 0.1e-9)
+    rail = 1.8 + 0.005 * np.sin(2 * math.pi * time / 10e-9)
+    rail[np.argmin(np.abs(time - (15e-9 + 40e-9 * spike_cycle)))] += 0.03
+    ripple = benches._cycle_ripple({"time": time, "vhn": rail}, "vhn", 0.0, 80e-9)
+    assert ripple == pytest.approx(0.03 + 0.005, rel=1e-3)  # spike on a zero of the sine, over its trough
+
+
+def test_cycle_ripple_needs_a_whole_cycle():
+    time = np.arange(0, 30.05e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        benches._cycle_ripple({"time": time, "vhn": np.full(time.size, 1.8)}, "vhn", 0.0, 30e-9)
+
+
+@pytest.mark.parametrize("edges", [[20e-9, 50e-9], [50e-9, 20e-9]])
+def test_handover_swing_takes_the_worst_edge(edges):
+    time = np.arange(0, 80.05e-9, 0.05e-9)
+    node = np.full(time.size, 0.7)
+    node[np.abs(time - 20.2e-9) < 0.2e-9] -= 0.05
+    node[np.abs(time - 50.3e-9) < 0.2e-9] -= 0.2
+    assert benches._handover_swing({"time": time, "yp": node}, "yp", edges) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_handover_swing_needs_an_edge():
+    time = np.arange(0, 80.05e-9, 0.05e-9)
+    with pytest.raises(MeasureError):
+        benches._handover_swing({"time": time, "yp": np.full(time.size, 0.7)}, "yp", [])
+
+
 # ------------------------------------------------------------------------------
 # sine40
 # ------------------------------------------------------------------------------
