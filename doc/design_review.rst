@@ -14,8 +14,8 @@ specification and the plan. They worked concrete cases through it and reported t
 faults below. A second reading of the plan added R9 to R11, and a reading of the changes
 made in the first build (levels with a vcm port, the sequencer's output register, four
 driver variants, the added rows) added R12 to R18. Each finding is covered by a bench or a
-run, named in the table with its state in the whole sign-off run of 22 December on the
-schematic.
+run, named in the table with its state in the CI run of 23 December 2026 on the schematic,
+unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -33,21 +33,21 @@ schematic.
      - First stage at about 150 uA, wide and short, tau below 0.6 ns. Break before
        make on the select switches.
      - settle bench (row mux_settling) at four corners; follower bench prints the
-       source time constant. Met: 0.039 to 0.056% at the four corners; follower tau 0.49 ns at tt and 0.56 ns at ss_hot in the follower bench.
+       source time constant. Met: 0.040 to 0.058% at the four corners; follower tau 0.49 ns at tt (make test-drivers) and 0.56 ns at ss_hot (the follower bench run by hand with the ss_hot models).
    * - R2
      - Headroom at the hot corners. vds rises to 0.32 V at 125 C, so a fixed vhn puts
        the cascode in triode, and a fixed vlp starves the I_P source when cold.
      - serious
      - vhn and vlp come from replica stacks that track x(T). Ledger per corner.
      - ramp bench prints y_min_v and vdd_z_min_v; front_dc block bench prints the
-       margins of y and vdd - z. Met on the block bench: y margin 0.13 V and vdd - z margin 0.14 V at ss_hot. The ramp prints node minima (y at least 0.64 V, vdd - z at least 0.45 V), not margins to saturation.
+       margins of y and vdd - z. Met on the block bench: y margin 0.13 V and vdd - z margin 0.14 V at ss_hot (front_dc run by hand with the ss_hot models). The ramp prints node minima (y at least 0.65 V, vdd - z at least 0.45 V), not margins to saturation.
    * - R3
      - Steering handover gap. Neither N-steer switch conducts for 0.25 to 0.3 ns,
        y falls 0.15 to 0.22 V and the boosters are kicked.
      - serious
      - Steering drivers turn off 0.3 to 0.5 ns after the next turns on.
      - ramp bench prints yp, yn, zp and zn handover swings; driver bench prints the
-       overlaps. Open: y moves 155 to 218 mV and z 128 to 147 mV at each handover. The overlap holds at half swing but not where the switches conduct (design note on the steering handover).
+       overlaps. Open: y moves 164 to 222 mV and z 140 to 166 mV at each handover. The overlap holds at half swing but not where the switches conduct (design note on the steering handover).
    * - R4
      - Offset sigma at G = 0.66 with 40 uA sinks reaches 0.13%.
      - serious
@@ -58,12 +58,12 @@ schematic.
      - serious
      - Asynchronous assertion, two-flop synchronizer, self-correcting ring.
      - Icarus test of all 16 ring states; ngspice run of the mapped netlist with
-       rst_n released 0 to 400 ps after a clock edge. Met at tt: 1418 checks pass in Icarus, and no bad cycle over seven releases from 0 to 400 ps. Other corners not run.
+       rst_n released 0 to 400 ps after a clock edge. Met at tt: 1418 checks pass in Icarus, and no bad cycle over seven releases from 0 to 400 ps (make test-sequencer-rtl and test-sequencer-spice). Other corners not run.
    * - R6
      - CI time. The estimate left out build, extraction and faults.
      - serious
      - Short mismatch transient, faults aimed at short benches, run times measured.
-     - Run-time table in the README. Measured: the whole CI run took 63 minutes on 8 cores, over the 30-minute aim and inside the 120-minute limit. The README holds the table.
+     - Run-time table in the README. Measured: the whole CI run took 55 minutes on 8 cores, over the 30-minute aim and inside the 120-minute limit. The README holds the table.
    * - R7
      - Reset residue at 45% clock duty, tau of 0.45 ns leaves 0.013%.
      - minor
@@ -73,26 +73,26 @@ schematic.
      - vlp rail current of about 30 uA lifts a weak follower rail and collapses I_P.
      - minor
      - Each rail sources or sinks twice its drivers' mean current.
-     - ramp bench prints vhn, vlp and vrst ripple over a cycle. Open: with four 9.6 pF units on each rail, vhn moves 17 mV and vlp 32 mV over a cycle at tt, against 10 mV.
+     - ramp bench prints vhn, vlp and vrst ripple over a cycle. Open: with four 9.6 pF units on each rail, vhn moves 12 to 23 mV and vlp 26 to 39 mV over a cycle at the four corners (17 and 32 mV at tt), against 10 mV.
    * - R9
      - A fixed offset or gain difference between channels passes the sigma rows,
        which remove whatever is common to all samples.
      - serious
      - Rows on the largest channel offset and gain deviation from the mean of the
        four, from each channel's line on the ramp.
-     - rows channel_offset_spread and channel_gain_spread. Met on the schematic: at most 0.006% offset and 0.017% gain deviation. The case is about the extracted core, which is not drawn yet.
+     - rows channel_offset_spread and channel_gain_spread. Met on the schematic: at most 0.005% offset and 0.017% gain deviation. The case is about the extracted core, which is not drawn yet.
    * - R10
      - No bench gives a cell two unlike samples in a row, so incomplete reset is
        fitted out as gain and offset.
      - serious
      - A run whose full-scale input changes sign every eight slots at 45% duty.
-     - residue bench (row reset_residue). Open, in the pending list: 0.25 to 1.19%. The bench shows charge carried from one window into the next through the transconductor output (design note on integration).
+     - residue bench (row reset_residue). Open, in the pending list: 0.26 to 1.19%. The bench shows charge carried from one window into the next through the transconductor output (design note on integration).
    * - R11
      - The levels block had no steady reference for vrst. A divider from vdd moves
        by 320 mV over the supply range.
      - serious
      - levels takes vcm and derives vrst from it.
-     - row held_cm_vcm (droop bench at vcm of 1.45 and 1.55 V). Met: at most 186 mV at ff_hot with vcm of 1.55 V (CI run).
+     - row held_cm_vcm (droop bench at vcm of 1.45 and 1.55 V). Met: at most 186 mV at ff_hot with vcm of 1.55 V.
    * - R12
      - The +0.25 V step from vcm to vrst could follow I_B x R over temperature, as vds does,
        and move vrst by -90 to +150 mV.
@@ -122,15 +122,15 @@ schematic.
      - serious
      - vrst is driven open loop by a source follower with 38 pF of decoupling, so there is
        no loop.
-     - ramp bench prints vrst ripple: 13 to 25 mV over a cycle.
+     - ramp bench prints vrst ripple: 16 to 25 mV over a cycle at the four corners.
    * - R17
      - The reset of the output register and the first, half-length window after reset are
        unstated.
      - minor
      - Every flop resets asynchronously from the synchronized reset. Benches measure from
        50 ns, after the first window.
-     - Icarus test (outputs after reset); the droop bench showed the first hold off by
-       0.58%, now left out.
+     - Icarus test (outputs after reset); the droop bench at tt, in a run made by hand while
+       its measure still started at 40 ns, showed the first hold off by 0.58%, now left out.
    * - R18
      - The node shunt that lets the operating point converge can hide a floating gate.
      - minor

@@ -101,9 +101,13 @@ The IP has the pins in the table below.
 | outp, outn | analog output | 1.4 to 2.2 V | channel shown in the current slot |
 | chan[1:0] | logic output | vddl | index of the channel shown |
 
+The first held value after rst_n is released is not valid: its window starts while the
+shared transconductor nodes still settle from reset. Every whole-circuit bench releases rst_n at 15 ns
+and measures the read-outs from 50 ns on (review finding R17).
+
 ## 5 Run times
 
-Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in the CI run of 23 December 2026 on 8 cores, taken from the start and end of each run folder, and the whole CI run's wall time. Up to seven other single-threaded ngspice runs shared the machine during that run, so the times read somewhat high (the ramp took 11 minutes at tt on a quiet machine).
+Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in the CI run of 23 December 2026 on 8 cores, taken from the start and end of each run folder, and the whole CI run's wall time. Up to seven other single-threaded ngspice runs shared the machine during that run, so the times read higher than on an idle machine.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
@@ -125,7 +129,7 @@ The folders are listed below.
 
 | folder | contents |
 |---|---|
-| circuits | one subcircuit per block, sizes with their reasons |
+| circuits | one file per block with its subcircuits, sizes with their reasons |
 | benches | ngspice testbenches |
 | rtl | phase sequencer and its Yosys script |
 | measure | Python measurements of the benches (INL, boxcar fit, droop, settling, mismatch) |

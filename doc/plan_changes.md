@@ -45,4 +45,5 @@ of its own (shifter).
 - ramp also gives the largest channel offset and gain deviation from the mean of the four,
   held to 0.1% and 0.15%.
 - droop is also run at vcm of 1.45 and 1.55 V, and its held common mode is held to 200 mV.
-- Every bench runs with a 1 Tohm shunt from each node to ground, for the operating point.
+- Every bench that signoff runs has a 10 Gohm shunt from each node to ground, for the
+  operating point; the block benches run without it.

@@ -38,8 +38,8 @@ cell. The settle figure compares read-outs through the held value, not the input
 
 ## First window after reset
 
-Symptom: droop read 0.58% at tt once the benches were shortened to start at 40 ns,
-where it had read 0.07%.
+Symptom: droop read 0.58% at tt (droop bench run by hand, schematic) once the benches
+were shortened to start at 40 ns, where it had read 0.07%.
 
 Cause: the first window after the reset phases end sees the shared transconductor nodes
 still settling from the reset state, and its hold moved by 0.58%. Every later hold moved
@@ -51,8 +51,9 @@ sample at each level.
 
 ## Memory through the transconductor output
 
-Symptom: the residue bench reads 0.25% to 0.71% of full scale, against the 0.01% held,
-although the reset settles with a time constant of 0.3 ns.
+Symptom: the residue bench reads 0.26% to 1.19% of full scale over the four corners
+(CI run of 23 December 2026, schematic), against the 0.01% held, although the reset settles
+with a time constant of 0.3 ns.
 
 Cause: the sample that differs is a cell's first after a sign change, and its error
 follows the previous window of another cell. At each handover y moves with the signal
