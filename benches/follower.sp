@@ -29,10 +29,9 @@ VNB  nb nbref PWL(0 0 {tstep} 0 {tstep+10p} 2m)
 
 * held node under test, precharged and released at 2 ns
 XCH  cp0 vss cap_cmim w=36.5u l=36.5u
-SPRE cp0 pre release 0 precharge
+XPRE cp0 release pre vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   $ kit precharge switch, on until 2 ns, then off
 VPRE pre 0 {vheld}
-VREL release 0 PWL(0 1 2n 1 2.1n 0)
-.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e14
+VREL release 0 PWL(0 0 2n 0 2.1n {vdd})
 
 * other held nodes, channel 1 is shown first
 VCP1 cp1 0 DC {vother} AC 1

@@ -36,20 +36,19 @@ BN0   pren0 0 V={vcm}-v(vd)/2
 BP1   prep1 0 V={vcm}-v(vd)/2
 BN1   pren1 0 V={vcm}+v(vd)/2
 VIDLE idle  0 {vcm}
-VREL  release 0 PWL(0 1 2n 1 2.1n 0)
-.model precharge sw vt=0.5 vh=0.1 ron=10 roff=1e14
-.subckt held node pre release vss
-XC node vss cap_cmim w=36.5u l=36.5u
-S1 node pre release vss precharge
+VREL  release 0 PWL(0 0 2n 0 2.1n {vdd})
+.subckt held node pre release vss vdd
+XC node vss cap_cmim w=36.5u l=36.5u   $ 2 pF, as a cell's side
+XS node release pre vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u   $ kit precharge switch, on for the DC sweep, off from 2 ns
 .ends held
-XHP0 cp0 prep0 release vss held
-XHN0 cn0 pren0 release vss held
-XHP1 cp1 prep1 release vss held
-XHN1 cn1 pren1 release vss held
-XHP2 cp2 idle  release vss held
-XHN2 cn2 idle  release vss held
-XHP3 cp3 idle  release vss held
-XHN3 cn3 idle  release vss held
+XHP0 cp0 prep0 release vss vdd held
+XHN0 cn0 pren0 release vss vdd held
+XHP1 cp1 prep1 release vss vdd held
+XHN1 cn1 pren1 release vss vdd held
+XHP2 cp2 idle  release vss vdd held
+XHN2 cn2 idle  release vss vdd held
+XHP3 cp3 idle  release vss vdd held
+XHN3 cn3 idle  release vss vdd held
 
 * selects from kit cells: channel 0 until 20 ns, then channel 1
 VA0 a0 0 PWL(0 {vddl} 20n {vddl} 20.1n 0)
