@@ -23,7 +23,7 @@ XMPP cp ip zp vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=18p ad=12p ps=66u pd=42u   $
 XMPN cn ip zn vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=18p ad=12p ps=66u pd=42u   $ as XMPP
 
 * reset to vrst
-XMRP cp rb vrst vdd sg13_hv_pmos w=160u l=0.45u ng=8 as=60p ad=48p ps=130u pd=100u   $ 120 ohm on, tau 0.33 ns on 2.7 pF (0.44 ns at 120 um)
+XMRP cp rb vrst vdd sg13_hv_pmos w=160u l=0.45u ng=8 as=60p ad=48p ps=130u pd=100u   $ 120 ohm on; tau 0.28 ns at tt and 0.34 ns at ss_hot in the reset_tau bench, 0.0004% left after 4.5 ns
 XMRN cn rb vrst vdd sg13_hv_pmos w=160u l=0.45u ng=8 as=60p ad=48p ps=130u pd=100u   $ as XMRP
 
 .ends cell

@@ -68,7 +68,7 @@ unless the entry names another run.
      - Reset residue at 45% clock duty, tau of 0.45 ns leaves 0.013%.
      - minor
      - Reset switch sized for tau below 0.4 ns.
-     - residue bench at 45% duty, four corners (row reset_residue). Reset tau 0.31 to 0.33 ns at 2.7 pF, from the on-resistance in an operating-point deck run by hand at tt and ss_cold on the schematic cell (not a committed bench). The residue row itself is open, see R10.
+     - residue bench at 45% duty, four corners (row reset_residue). Met for the reset itself: the reset_tau block bench (one cell and its reset driver) gives tau 0.28 ns at tt in make test-front, and 0.28 and 0.34 ns at ss_cold and ss_hot when run by hand with those models; 4.5 ns after the gate edge at most 0.0004% of a full-scale sample is left. The residue row itself is open, see R10.
    * - R8
      - vlp rail current of about 30 uA lifts a weak follower rail and collapses I_P.
      - minor

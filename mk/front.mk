@@ -1,5 +1,5 @@
 # ==============================================================================
-# front.mk       gm/ID tables and the front-end block bench
+# front.mk       gm/ID tables, the front-end and the reset block benches
 # ==============================================================================
 
 PYTHON   ?= python3
@@ -11,6 +11,7 @@ TABLES    := $(foreach kind,nmos pmos,$(foreach corner,tt ss_cold ss_hot ff_hot,
 FRONT_RUN := build/front
 
 FRONT_FIGURES := icm_ua ip_icm_ratio vds_v vhn_v vlp_v vrst_v gm_d_us gm_nl_pct y_margin_v z_margin_v
+RESET_FIGURES := reset_tau_ns reset_left_pct
 
 .PHONY: tables test-front
 
@@ -29,13 +30,16 @@ $(TABLE_DIR)/%_ss_hot.csv: scripts/gmid_table.py
 $(TABLE_DIR)/%_ff_hot.csv: scripts/gmid_table.py
 	$(PYTHON) $< $* $@ --corner ff --temp 125
 
-# front-end block bench at the typical corner
+# front-end and reset block benches at the typical corner
 # Every figure must be printed, so a deck that stops early fails here.
 test-front:
 	rm -rf $(FRONT_RUN)
 	mkdir -p $(FRONT_RUN)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(FRONT_RUN)/
 	cd $(FRONT_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) -b ../../benches/front_dc.sp > front_dc.log 2>&1
+	cd $(FRONT_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) -b ../../benches/reset_tau.sp > reset_tau.log 2>&1
 	@status=0; for figure in $(FRONT_FIGURES); do \
 		grep -E "^$$figure = " $(FRONT_RUN)/front_dc.log || { echo "front_dc: $$figure missing"; status=1; }; \
+	done; for figure in $(RESET_FIGURES); do \
+		grep -E "^$$figure = " $(FRONT_RUN)/reset_tau.log || { echo "reset_tau: $$figure missing"; status=1; }; \
 	done; exit $$status
