@@ -28,3 +28,10 @@ RSRCN srcn inn 50
 XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold
 CLOADP outp 0 1p
 CLOADN outn 0 1p
+
+* Starting guesses for the operating point on the bias, level and transconductor
+* nets, from the tt operating point. They only start Newton's iteration: the
+* solution is then found with every node free (design note on integration).
+.nodeset v(xdut.vds)=0.205 v(xdut.nb)=1.058 v(xdut.pb)=2.161 v(xdut.pcm)=2.227
++ v(xdut.vhn)=1.81 v(xdut.vlp)=1.61 v(xdut.vrst)=1.75
++ v(xdut.yp)=0.78 v(xdut.yn)=0.78 v(xdut.zp)=2.77 v(xdut.zn)=2.77

@@ -81,3 +81,19 @@ The stability bench opens each loop between them and loads y and z with the real
 front_dc loads them with one real cell. front_dc's figures did not move; the smallest phase
 margin went from 63.8 deg to 64.1 deg at ff_hot (stability bench, schematic, 23 December
 2026).
+
+## Operating point after the benches used the real blocks
+
+Symptom: once gm, bias and the drivers were built from sub-cells (same devices, other node
+names and so another matrix order), the CI run of 23 December 2026 lost the operating
+point of two of 92 whole-circuit runs (droop at tt with vcm of 1.55 V, and mismatch sample
+10 at tt): gmin stepping, source stepping and ngspice's transient fallback all failed.
+
+Cause: the whole circuit has more than one solution while the supplies step (the design
+note on the operating point above), and which one Newton's iteration finds depends on the
+order in which it meets the nodes.
+
+Fix: the fixture gives starting guesses (.nodeset) for the bias, level and transconductor
+nets, taken from the tt operating point. With them, the operating point of all 92 runs of
+that CI run's decks converged (run by hand, operating point only): 91 by gmin stepping,
+one, mismatch sample 10 at ss_cold, by the transient fallback.
