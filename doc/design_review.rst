@@ -47,12 +47,12 @@ unless the entry names another run.
      - serious
      - Steering drivers turn off 0.3 to 0.5 ns after the next turns on.
      - ramp bench prints yp, yn, zp and zn handover swings; driver bench prints the
-       overlaps. Open: y moves 164 to 222 mV and z 140 to 166 mV at each handover. The overlap holds at half swing but not where the switches conduct (design note on the steering handover).
+       overlaps. Open: y moves 165 to 221 mV and z 140 to 166 mV at each handover. The overlap holds at half swing but not where the switches conduct (design note on the steering handover).
    * - R4
      - Offset sigma at G = 0.66 with 40 uA sinks reaches 0.13%.
      - serious
      - Follower gate area at least 600 um2, sinks at gm/ID of 5 or less.
-     - mismatch bench, 16 samples at four corners (row offset_sigma). Open, in the pending list: 0.110 to 0.130% sigma over 16 samples.
+     - mismatch bench, 16 samples at four corners (row offset_sigma). Open, in the pending list: 0.102 to 0.128% sigma over 16 samples.
    * - R5
      - Sequencer lock-up after a reset released inside the flops' recovery window.
      - serious
@@ -63,7 +63,7 @@ unless the entry names another run.
      - CI time. The estimate left out build, extraction and faults.
      - serious
      - Short mismatch transient, faults aimed at short benches, run times measured.
-     - Run-time table in the README. Measured: the whole CI run took 55 minutes on 8 cores, over the 30-minute aim and inside the 120-minute limit. The README holds the table.
+     - Run-time table in the README. Measured: the whole CI run took 61 minutes on 8 cores, over the 30-minute aim and inside the 120-minute limit. The README holds the table.
    * - R7
      - Reset residue at 45% clock duty, tau of 0.45 ns leaves 0.013%.
      - minor
@@ -80,13 +80,13 @@ unless the entry names another run.
      - serious
      - Rows on the largest channel offset and gain deviation from the mean of the
        four, from each channel's line on the ramp.
-     - rows channel_offset_spread and channel_gain_spread. Met on the schematic: at most 0.005% offset and 0.017% gain deviation. The case is about the extracted core, which is not drawn yet.
+     - rows channel_offset_spread and channel_gain_spread. Met on the schematic: at most 0.005% offset and 0.016% gain deviation. The case is about the extracted core, which is not drawn yet.
    * - R10
      - No bench gives a cell two unlike samples in a row, so incomplete reset is
        fitted out as gain and offset.
      - serious
      - A run whose full-scale input changes sign every eight slots at 45% duty.
-     - residue bench (row reset_residue). Open, in the pending list: 0.26 to 1.19%. The bench shows charge carried from one window into the next through the transconductor output (design note on integration).
+     - residue bench (row reset_residue). Open, in the pending list: 0.26 to 1.20%. The bench shows charge carried from one window into the next through the transconductor output (design note on integration).
    * - R11
      - The levels block had no steady reference for vrst. A divider from vdd moves
        by 320 mV over the supply range.

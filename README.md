@@ -35,16 +35,16 @@ Every figure below is from the schematic with estimated wire loads: no layout is
 |---|---|---|---|---|---|
 | function_tt | at most 0 | 0 |  | tt | met on the schematic |
 | function | at most 0 | 0 |  | tt | met on the schematic |
-| inl | at most 0.5 | 0.13732 | % | ss_cold | met on the schematic |
-| offset_sigma | at most 0.1 | 0.13019 | % | ss_hot, sigma of 16 samples | missed on the schematic |
-| gain_mismatch_sigma | at most 0.15 | 0.4242 | % | ss_cold, sigma of 16 samples | missed on the schematic |
-| gain_40mhz | at least -0.5, at most 0.5 | -0.32152 | dB | ss_cold | met on the schematic |
-| droop | at most 0.1 | 0.078867 | % | ss_cold | met on the schematic |
-| mux_settling | at most 0.1 | 0.058283 | % | ff_hot | met on the schematic |
+| inl | at most 0.5 | 0.14565 | % | ss_cold | met on the schematic |
+| offset_sigma | at most 0.1 | 0.12823 | % | ss_hot, sigma of 16 samples | missed on the schematic |
+| gain_mismatch_sigma | at most 0.15 | 0.41716 | % | ss_cold, sigma of 16 samples | missed on the schematic |
+| gain_40mhz | at least -0.5, at most 0.5 | -0.32138 | dB | ss_cold | met on the schematic |
+| droop | at most 0.1 | 0.078431 | % | ss_cold | met on the schematic |
+| mux_settling | at most 0.1 | 0.058321 | % | ff_hot | met on the schematic |
 | power | at most 12 | 11.195 | mW | tt | met on the schematic |
 | held_cm | at most 200 | 118.62 | mV | ff_hot | met on the schematic |
-| inl_typ_stretch | at most 0.25 | 0.12743 | % | tt | met on the schematic (stretch) |
-| loop_phase_margin | at least 60 | 63.776 | deg | ff_hot | met on the schematic |
+| inl_typ_stretch | at most 0.25 | 0.13005 | % | tt | met on the schematic (stretch) |
+| loop_phase_margin | at least 60 | 64.071 | deg | ff_hot | met on the schematic |
 | bias_startup | at most 5 | 0.14046 | us | ss_hot t_ramp=1e-08 | met on the schematic |
 | model_agreement | at most 0.2 |  | % |  | not measured |
 | sfdr_stretch | at least 55 |  | dB |  | not measured (stretch) |
@@ -53,12 +53,12 @@ Every figure below is from the schematic with estimated wire loads: no layout is
 | sequencer_routing | at most 0 |  |  |  | not measured |
 | sequencer_setup | at least 0 |  | ns |  | not measured |
 | sequencer_hold | at least 0 |  | ns |  | not measured |
-| channel_offset_spread | at most 0.1 | 0.0054425 | % | ss_hot | met on the schematic |
-| channel_gain_spread | at most 0.15 | 0.016611 | % | ss_cold | met on the schematic |
-| reset_residue | at most 0.01 | 1.1931 | % | ss_cold | missed on the schematic |
+| channel_offset_spread | at most 0.1 | 0.004716 | % | ss_hot | met on the schematic |
+| channel_gain_spread | at most 0.15 | 0.015771 | % | ss_cold | met on the schematic |
+| reset_residue | at most 0.01 | 1.1985 | % | ss_cold | missed on the schematic |
 | held_cm_vcm | at most 200 | 185.88 | mV | ff_hot vcm=1.55 | met on the schematic |
 
-The transfer and INL of the ramp at tt, from `make ramp-plot` (schematic), are shown below.
+The transfer and INL of the ramp at tt (schematic) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the same CI run; `make ramp-plot` makes the same plot from a fresh run.
 
 ![ramp at tt](doc/ramp_tt.png)
 
@@ -111,17 +111,17 @@ Each bench run is one single-threaded ngspice. The table gives the CPU time of e
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| droop | 12 | 2.4 | 28.4 |
-| mismatch | 64 | 3.8 | 243.4 |
-| ramp | 4 | 13.6 | 54.6 |
-| residue | 4 | 4.6 | 18.2 |
-| settle | 4 | 3.8 | 15.1 |
-| sine40 | 4 | 7.5 | 30.2 |
-| stability | 4 | 0.1 | 0.3 |
-| startup | 8 | 0.0 | 0.2 |
-| all benches | | | 390 |
+| droop | 12 | 2.9 | 34.8 |
+| mismatch | 64 | 4.1 | 264.3 |
+| ramp | 4 | 14.3 | 57.0 |
+| residue | 4 | 5.8 | 23.4 |
+| settle | 4 | 4.7 | 18.7 |
+| sine40 | 4 | 9.0 | 36.0 |
+| stability | 4 | 0.1 | 0.4 |
+| startup | 8 | 0.0 | 0.3 |
+| all benches | | | 435 |
 
-The whole CI run (tool installs, build, tests and sign-off) took 54m44.747s of wall time on 8 cores (399 CPU-minutes), over the 30-minute aim and inside the 120-minute limit. On a 2-core machine the sign-off alone would take about four times as long.
+The whole CI run (tool installs, build, tests and sign-off) took 61m5.285s of wall time on 8 cores (446 CPU-minutes), over the 30-minute aim and inside the 120-minute limit. On a 2-core machine the sign-off alone would take about four times as long.
 
 ## 6 Repository
 

@@ -1,6 +1,6 @@
 # Steering handover dip
 
-Symptom: the ramp bench shows y falling by 164 to 222 mV and z moving by 140 to 166 mV
+Symptom: the ramp bench shows y falling by 165 to 221 mV and z moving by 140 to 166 mV
 at every window edge, at all four corners (CI run of 23 December 2026, schematic), against
 50 mV allowed. The driver bench
 had shown 0.31 to 0.35 ns of overlap at tt.

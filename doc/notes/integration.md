@@ -51,7 +51,7 @@ sample at each level.
 
 ## Memory through the transconductor output
 
-Symptom: the residue bench reads 0.26% to 1.19% of full scale over the four corners
+Symptom: the residue bench reads 0.26% to 1.20% of full scale over the four corners
 (CI run of 23 December 2026, schematic), against the 0.01% held, although the reset settles
 with a time constant of 0.3 ns.
 
@@ -96,4 +96,5 @@ order in which it meets the nodes.
 Fix: the fixture gives starting guesses (.nodeset) for the bias, level and transconductor
 nets, taken from the tt operating point. With them, the operating point of all 92 runs of
 that CI run's decks converged (run by hand, operating point only): 91 by gmin stepping,
-one, mismatch sample 10 at ss_cold, by the transient fallback.
+one, mismatch sample 10 at ss_cold, by the transient fallback. In the next CI run
+(23 December 2026) every run reached its operating point.
