@@ -5,12 +5,24 @@
 PYTHON  ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+REPORT  ?= build/signoff/mooringhold
 
-.PHONY: all test signoff pending ramp-plot clean
+# block benches at tt, one core each
+BLOCK_SIM = signoff sim signoff/mooringhold.toml --corner tt -j 2
 
-all: tables delay-tables sequencer
+.PHONY: all deps test signoff pending ramp-plot results clean
+
+all: deps tables delay-tables sequencer
 
 include $(wildcard mk/*.mk)
+
+# Python packages that the scripts and tests import
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # tests
 test: all test-front test-drivers
@@ -26,7 +38,11 @@ pending:
 # ramp at typical, with its transfer plot
 ramp-plot: all
 	signoff sim signoff/mooringhold.toml ramp --corner tt --out build/ramp_tt
-	$(PYTHON) scripts/plot_ramp.py build/ramp_tt/spec/ramp/tt/ramp.dat doc/ramp_tt.png
+	$(PYTHON) scripts/plot_ramp.py build/ramp_tt/spec/ramp/tt/ramp.dat build/ramp_tt.png
+
+# README and datasheet tables from the sign-off report in REPORT
+results: deps
+	$(PYTHON) scripts/results_table.py $(REPORT) README.md
 
 clean:
 	rm -rf build

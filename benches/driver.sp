@@ -3,10 +3,6 @@
 * driver.sp      switch driver block testbench
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .options method=gear reltol=1e-4
 
 .include ../circuits/shifter.sp
@@ -14,7 +10,6 @@
 .include ../circuits/driver_p.sp
 .include ../circuits/driver_r.sp
 .include ../circuits/driver_s.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param vdd=3.3 vddl=1.2
 .param vhn=1.8 vlp={vdd-1.5}

@@ -4,7 +4,11 @@
 
 .include ../circuits/mooringhold.sp
 .include ../build/rtl/sequencer.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* A 10 Gohm shunt on every node lets the whole circuit's operating point converge,
+* also on mismatch samples where 1 Tohm did not. It draws 175 pA from a held node,
+* 1.3 uV over the 20 ns hold.
+.options rshunt=1e10
 
 * supplies and references
 VDD  vdd  0 {vdd}
@@ -32,6 +36,6 @@ CLOADN outn 0 1p
 * Starting guesses for the operating point on the bias, level and transconductor
 * nets, from the tt operating point. They only start Newton's iteration: the
 * solution is then found with every node free (design note on integration).
-.nodeset v(xdut.vds)=0.205 v(xdut.nb)=1.058 v(xdut.pb)=2.161 v(xdut.pcm)=2.227
-+ v(xdut.vhn)=1.81 v(xdut.vlp)=1.61 v(xdut.vrst)=1.75
-+ v(xdut.yp)=0.78 v(xdut.yn)=0.78 v(xdut.zp)=2.77 v(xdut.zn)=2.77
+.nodeset v(xdut.xsampler.vds)=0.205 v(xdut.xsampler.nb)=1.058 v(xdut.xsampler.pb)=2.161 v(xdut.xsampler.pcm)=2.227
++ v(xdut.xsampler.vhn)=1.81 v(xdut.xsampler.vlp)=1.61 v(xdut.xsampler.vrst)=1.75
++ v(xdut.xsampler.yp)=0.78 v(xdut.xsampler.yn)=0.78 v(xdut.xsampler.zp)=2.77 v(xdut.xsampler.zn)=2.77

@@ -3,9 +3,6 @@
 * follower.sp    first-stage mux follower testbench
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .options method=gear reltol=1e-4
 
 .include ../circuits/mux.sp

@@ -3,10 +3,6 @@
 * front_dc.sp    front end loaded by one cell's steering pair
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
 .include ../circuits/booster.sp
 .include ../circuits/cmsource.sp
 .include ../circuits/levels.sp

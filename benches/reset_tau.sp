@@ -3,11 +3,6 @@
 * reset_tau.sp   time constant of the reset switches on the hold capacitors
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
 .include ../circuits/cell.sp
 .include ../circuits/shifter.sp
 .include ../circuits/driver_r.sp

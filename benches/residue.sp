@@ -3,26 +3,23 @@
 * residue.sp     reset residue after a sign change
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
 .param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.45
 .param tclk=1n trel=15n
 
 .include fixture.inc
 
-* +0.5 V, -0.5 V and +0.5 V for eight slots each
-VDIFF vdiff 0 PWL(0 0.5 120.5n 0.5 120.6n -0.5 200.5n -0.5 200.6n 0.5)
+* +0.5 V, -0.5 V and +0.5 V, each step in the middle of a window
+* The steps are nine slots apart, so they fall in the windows of two different cells
+* and every cell sees a clean change of sign.
+VDIFF vdiff 0 PWL(0 0.5 117.5n 0.5 117.6n -0.5 207.5n -0.5 207.6n 0.5)
 
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
-+ v(xdut.in0) v(xdut.in1) v(xdut.in2) v(xdut.in3)
-+ v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
-+ v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3)
-+ v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
++ v(xdut.xsampler.in0) v(xdut.xsampler.in1) v(xdut.xsampler.in2) v(xdut.xsampler.in3)
++ v(xdut.xsampler.sel0) v(xdut.xsampler.sel1) v(xdut.xsampler.sel2) v(xdut.xsampler.sel3)
++ v(xdut.xsampler.cp0) v(xdut.xsampler.cp1) v(xdut.xsampler.cp2) v(xdut.xsampler.cp3)
++ v(xdut.xsampler.cn0) v(xdut.xsampler.cn1) v(xdut.xsampler.cn2) v(xdut.xsampler.cn3)
 tran 50p 300n
 linearize
 let vin = v(inp) - v(inn)
@@ -30,6 +27,6 @@ let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata residue.dat vin vout v(chan0) v(chan1) v(xdut.in0) v(xdut.in1) v(xdut.in2) v(xdut.in3) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.cp0) v(xdut.cp1) v(xdut.cp2) v(xdut.cp3) v(xdut.cn0) v(xdut.cn1) v(xdut.cn2) v(xdut.cn3)
+wrdata residue.dat vin vout v(chan0) v(chan1) v(xdut.xsampler.in0) v(xdut.xsampler.in1) v(xdut.xsampler.in2) v(xdut.xsampler.in3) v(xdut.xsampler.sel0) v(xdut.xsampler.sel1) v(xdut.xsampler.sel2) v(xdut.xsampler.sel3) v(xdut.xsampler.cp0) v(xdut.xsampler.cp1) v(xdut.xsampler.cp2) v(xdut.xsampler.cp3) v(xdut.xsampler.cn0) v(xdut.xsampler.cn1) v(xdut.xsampler.cn2) v(xdut.xsampler.cn3)
 .endc
 .end

@@ -3,10 +3,6 @@
 * stability.sp   phase margin of every booster loop
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
 .include ../circuits/booster.sp
 .include ../circuits/cmsource.sp
 .include ../circuits/levels.sp
@@ -14,7 +10,7 @@
 .include ../circuits/gm.sp
 .include ../circuits/core.sp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e10
 .param vdd=3.3 vcm=1.5 vheld=1.75
 .param loop=1 inject=0
 

@@ -3,15 +3,11 @@
 * startup.sp     bias start-up, currents settled after the ramp
 * ==============================================================================
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
 .include ../circuits/booster.sp
 .include ../circuits/cmsource.sp
 .include ../circuits/bias.sp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e10
 .param vdd=3.3 vcm=1.5 t_ramp=1e-8
 .param tstop={t_ramp+20u}
 

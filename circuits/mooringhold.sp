@@ -15,7 +15,8 @@
 .include driver_r.sp
 .include driver_s.sp
 
-.subckt mooringhold vdd vddl vss inp inn vcm clk rst_n outp outn chan0 chan1
+.subckt sampler vdd vddl vss inp inn vcm clk slot0 slot1 slot2 slot3
++ rst_ph0 rst_ph1 rst_ph2 rst_ph3 outp outn
 
 * bias and levels
 XBIAS   vdd vss vcm nb pb pcm vds bias
@@ -31,10 +32,9 @@ XCORE vdd vss yp yn zp zn vrst
 + cp0 cp1 cp2 cp3 cn0 cn1 cn2 cn3 core
 
 * output mux
-XMUX vdd vss nb pb cp0 cp1 cp2 cp3 cn0 cn1 cn2 cn3 sel0 sel1 sel2 sel3 outp outn mux
-
-* phase sequencer
-XSEQ vddl vss clk rst_n slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 sequencer
+* The held nodes fall as their side's input rises, so the mux's cp side is the
+* outn pin and the sampler does not invert.
+XMUX vdd vss nb pb cp0 cp1 cp2 cp3 cn0 cn1 cn2 cn3 sel0 sel1 sel2 sel3 outn outp mux
 
 * N-steer drivers, cell k integrates in slot k+1
 XDN0 vddl vdd vss slot1 vhn vss in0 driver_n
@@ -79,4 +79,13 @@ XCWVR vrst vss cparasitic c=60f    $ estimate: reset rail along the core
 XCWIP inp vss cparasitic c=20f     $ estimate: pad to transconductor
 XCWIN inn vss cparasitic c=20f   $ as XCWIP
 
+.ends sampler
+
+* ------------------------------------------------------------------------------
+* The IP: the sampler and its phase sequencer
+* ------------------------------------------------------------------------------
+.subckt mooringhold vdd vddl vss inp inn vcm clk rst_n outp outn chan0 chan1
+XSAMPLER vdd vddl vss inp inn vcm clk slot0 slot1 slot2 slot3
++ rst_ph0 rst_ph1 rst_ph2 rst_ph3 outp outn sampler
+XSEQ vddl vss clk rst_n slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 sequencer
 .ends mooringhold

@@ -13,10 +13,11 @@ from .table import MeasureError
 NOMINAL_HELD_CM = 1.75
 
 
-def _samples(table, start, stop, steps=False):
+def _samples(table, start, stop, steps=False, after=0):
     found = timing.read_out(table, timing.in_span(timing.windows(table), start, stop))
-    good = [sample for sample in found if sample.chan_ok and math.isfinite(sample.out)]
-    return (good if steps else timing.without_steps(good)), found
+    kept = found if steps else timing.without_steps(found, after)
+    good = [sample for sample in kept if sample.chan_ok and math.isfinite(sample.out)]
+    return good, found
 
 
 def _channels(samples):
@@ -106,8 +107,11 @@ def sine40(table, dc_start, dc_slots, sine_start, sine_slots, frequency=40e6, sl
 
 
 def mismatch(table, start, slots, slot=10e-9):
-    """Each channel's offset (at zero input) and gain from one line through its zero, +level and -level samples."""
-    good, _ = _samples(table, start, start + slots * slot)
+    """Each channel's offset (at zero input) and gain from one line through its samples at two or more levels.
+
+    The window after each level change is left out with the step's own window.
+    """
+    good, _ = _samples(table, start, start + slots * slot, after=1)
     channels = _channels(good)
     offsets, gains = [], []
     for cell in range(timing.CELLS):
@@ -118,8 +122,12 @@ def mismatch(table, start, slots, slot=10e-9):
         gains.append(gain)
         offsets.append(offset)
     mean_gain = float(np.mean(gains))
-    return {"offset_dev_pct": fit.deviation_of_first(np.array(offsets) / mean_gain, fit.FULL_SCALE),
-            "gain_dev_pct": fit.deviation_of_first(gains, mean_gain)}
+    figures = {"offset_dev_pct": fit.deviation_of_first(np.array(offsets) / mean_gain, fit.FULL_SCALE),
+               "gain_dev_pct": fit.deviation_of_first(gains, mean_gain)}
+    for cell in range(timing.CELLS):
+        figures[f"offset_ch{cell}_pct"] = 100 * offsets[cell] / mean_gain / fit.FULL_SCALE
+        figures[f"gain_ch{cell}_pct"] = 100 * (gains[cell] - mean_gain) / mean_gain
+    return figures
 
 
 def droop(table, start, slots, slot=10e-9, hold=20e-9, margin=0.5e-9):
@@ -173,20 +181,81 @@ def settle(table, alternate_start, steady_start, slots, slot=10e-9):
     return {"err_pct": 100 * worst / fit.FULL_SCALE, "settle_channels": counted}
 
 
-def residue(table, start, slots, slot=10e-9):
-    """Each cell's first sample after the input changes sign, against its next sample of the same sign."""
-    good, _ = _samples(table, start, start + slots * slot)
-    gain, _ = fit.line([sample.mean_in for sample in good], [sample.out for sample in good])
-    worst, counted = 0.0, 0
+def _segments(samples):
+    """Runs of consecutive clean samples between input steps, in time order."""
+    runs, current = [], []
+    for sample in sorted(samples, key=lambda sample: sample.start):
+        if sample.steep >= timing.STEP_SLOPE:
+            if current:
+                runs.append(current)
+            current = []
+        else:
+            current.append(sample)
+    if current:
+        runs.append(current)
+    return runs
+
+
+def residue(table, start, slots, slot=10e-9, before=0.5e-9):
+    """Held-node residue of the previous sample, and the read-out error after a full-scale step.
+
+    cp - cn just before a window that follows a sample of the other sign is compared with the
+    same just before a window of that cell that follows a sample of the same sign, for every
+    cell at every sign change, and referred to the input through the held gain.
+    """
+    stop = start + slots * slot
+    found = timing.read_out(table, timing.in_span(timing.windows(table), start, stop))
+    if any(f"c{side}{cell}" not in table for side in "pn" for cell in range(timing.CELLS)):
+        raise MeasureError("residue needs the held nodes")
+    clean = [sample for sample in found if sample.steep < timing.STEP_SLOPE and abs(sample.mean_in) > 0.05]
+    held = [sample for sample in clean if math.isfinite(sample.held_diff)]
+    held_gain, _ = fit.line([sample.mean_in for sample in held], [sample.held_diff for sample in held])
+
+    # held difference before each window, by the signs around it
+    after_other, after_same = [], {}
     for cell in range(timing.CELLS):
-        mine = [sample for sample in good if sample.cell == cell]
-        for before, first, second in zip(mine, mine[1:], mine[2:]):
-            consecutive = first.start - before.start < 1.5 * timing.CELLS * slot
-            if consecutive and before.mean_in * first.mean_in < 0 and first.mean_in * second.mean_in > 0:
-                error_first = first.out / gain - first.mean_in
-                error_second = second.out / gain - second.mean_in
-                worst = max(worst, abs(error_first - error_second))
-                counted += 1
-    if counted < timing.CELLS:
-        raise MeasureError(f"only {counted} sign changes were followed by two clean samples")
-    return {"residue_pct": 100 * worst / fit.FULL_SCALE, "residue_pairs": counted}
+        mine = [sample for sample in found if sample.cell == cell]
+        for previous, this in zip(mine, mine[1:]):
+            if this.start - previous.start > 1.5 * timing.CELLS * slot or previous not in clean or this not in clean:
+                continue
+            when = this.start - before
+            entry = (cell, this.start, math.copysign(1, this.mean_in),
+                     timing.value_at(table, f"cp{cell}", when) - timing.value_at(table, f"cn{cell}", when))
+            if previous.mean_in * this.mean_in < 0:
+                after_other.append(entry)
+            else:
+                after_same.setdefault((cell, entry[2]), []).append(entry)
+    cells = {entry[0] for entry in after_other}
+    if len(cells) < timing.CELLS:
+        raise MeasureError(f"only cells {sorted(cells)} saw a clean sign change")
+    worst = 0.0
+    for cell, when, sign, value in after_other:
+        references = after_same.get((cell, sign))
+        if not references:
+            raise MeasureError(f"cell {cell} has no window after a sample of the same sign")
+        nearest = min(references, key=lambda entry: abs(entry[1] - when))
+        worst = max(worst, abs(value - nearest[3]) / abs(held_gain))
+
+    # read-out error of the first window after each step, and the drift after it
+    shown = [sample for sample in clean if sample.chan_ok and math.isfinite(sample.out)]
+    runs = [[sample for sample in run if sample in shown] for run in _segments(found)]
+    first = [run[0] for run in runs[1:] if run]
+    settled = [runs[0]] + [run[1:] for run in runs[1:]]
+    gain, _ = fit.line([sample.mean_in for part in settled for sample in part],
+                       [sample.out for part in settled for sample in part])
+    if not first:
+        raise MeasureError("no read-out after a step")
+    step = 0.0
+    for sample in first:
+        alike = [other.out for part in settled for other in part
+                 if other.cell == sample.cell and other.mean_in * sample.mean_in > 0]
+        if not alike:
+            raise MeasureError(f"cell {sample.cell} has no settled read-out at the level after a step")
+        step = max(step, abs(sample.out - float(np.mean(alike))) / abs(gain))
+    drifts = [np.ptp([sample.out for sample in part if sample.cell == cell]) / abs(gain)
+              for part in settled for cell in range(timing.CELLS)
+              if sum(sample.cell == cell for sample in part) > 1]
+    if not drifts:
+        raise MeasureError("no channel read out twice at one level")
+    return {"residue_pct": 100 * worst / fit.FULL_SCALE, "residue_pairs": len(after_other),
+            "step_error_pct": 100 * step / fit.FULL_SCALE, "tail_pct": 100 * float(max(drifts)) / fit.FULL_SCALE}

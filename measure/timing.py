@@ -121,6 +121,18 @@ def in_span(samples, start, stop):
     return [sample for sample in samples if start <= sample.centre <= stop]
 
 
-def without_steps(samples):
-    """Samples whose window holds no input step, so that its mean does not rest on where the edge lies."""
-    return [sample for sample in samples if sample.steep < STEP_SLOPE]
+def without_steps(samples, after=0):
+    """Samples whose window holds no input step, less the `after` windows that follow each step.
+
+    A window that holds a step has a mean that rests on where its edge lies, and the front end
+    is still settling from the step in the window after it.
+    """
+    kept, skip = [], 0
+    for sample in sorted(samples, key=lambda sample: sample.start):
+        if sample.steep >= STEP_SLOPE:
+            skip = after
+        elif skip:
+            skip -= 1
+        else:
+            kept.append(sample)
+    return kept

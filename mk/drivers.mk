@@ -3,7 +3,6 @@
 # ==============================================================================
 
 PYTHON   ?= python3
-NGSPICE  ?= ngspice
 PDK_ROOT ?= /opt/pdk
 
 DELAY_DIR    := build/tables
@@ -37,20 +36,15 @@ $(DELAY_DIR)/delay_shifter_ss_cold_3v6.csv: scripts/delay_table.py
 
 # driver, follower and mux benches at the typical corner
 # Every figure must be printed, so a deck that stops early fails here.
-test-drivers:
-	rm -rf $(DRIVER_RUN)
-	mkdir -p $(DRIVER_RUN)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(DRIVER_RUN)/
-	@status=0; for bench in driver follower mux; do \
-		( cd $(DRIVER_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) -b ../../benches/$$bench.sp > $$bench.log 2>&1 ) \
-			|| { echo "$$bench: ngspice failed"; status=1; }; \
-	done; \
-	for figure in $(DRIVER_FIGURES); do \
-		grep -E "^$$figure = " $(DRIVER_RUN)/driver.log || { echo "driver: $$figure missing"; status=1; }; \
+test-drivers: deps
+	$(BLOCK_SIM) driver follower mux --out $(DRIVER_RUN) > $(DRIVER_RUN).log 2>&1 \
+		|| { tail -n 20 $(DRIVER_RUN).log; exit 1; }
+	@status=0; for figure in $(DRIVER_FIGURES); do \
+		grep -E "^$$figure = " $(DRIVER_RUN)/spec/driver/tt/run.log || { echo "driver: $$figure missing"; status=1; }; \
 	done; \
 	for figure in $(FOLLOWER_FIGURES); do \
-		grep -E "^$$figure = " $(DRIVER_RUN)/follower.log || { echo "follower: $$figure missing"; status=1; }; \
+		grep -E "^$$figure = " $(DRIVER_RUN)/spec/follower/tt/run.log || { echo "follower: $$figure missing"; status=1; }; \
 	done; \
 	for figure in $(MUX_FIGURES); do \
-		grep -E "^$$figure = " $(DRIVER_RUN)/mux.log || { echo "mux: $$figure missing"; status=1; }; \
+		grep -E "^$$figure = " $(DRIVER_RUN)/spec/mux/tt/run.log || { echo "mux: $$figure missing"; status=1; }; \
 	done; exit $$status

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 PYTHON   ?= python3
-NGSPICE  ?= ngspice
 PDK_ROOT ?= /opt/pdk
 
 TABLE_DIR := build/tables
@@ -32,14 +31,11 @@ $(TABLE_DIR)/%_ff_hot.csv: scripts/gmid_table.py
 
 # front-end and reset block benches at the typical corner
 # Every figure must be printed, so a deck that stops early fails here.
-test-front:
-	rm -rf $(FRONT_RUN)
-	mkdir -p $(FRONT_RUN)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(FRONT_RUN)/
-	cd $(FRONT_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) -b ../../benches/front_dc.sp > front_dc.log 2>&1
-	cd $(FRONT_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 $(NGSPICE) -b ../../benches/reset_tau.sp > reset_tau.log 2>&1
+test-front: deps
+	$(BLOCK_SIM) front_dc reset_tau --out $(FRONT_RUN) > $(FRONT_RUN).log 2>&1 \
+		|| { tail -n 20 $(FRONT_RUN).log; exit 1; }
 	@status=0; for figure in $(FRONT_FIGURES); do \
-		grep -E "^$$figure = " $(FRONT_RUN)/front_dc.log || { echo "front_dc: $$figure missing"; status=1; }; \
+		grep -E "^$$figure = " $(FRONT_RUN)/spec/front_dc/tt/run.log || { echo "front_dc: $$figure missing"; status=1; }; \
 	done; for figure in $(RESET_FIGURES); do \
-		grep -E "^$$figure = " $(FRONT_RUN)/reset_tau.log || { echo "reset_tau: $$figure missing"; status=1; }; \
+		grep -E "^$$figure = " $(FRONT_RUN)/spec/reset_tau/tt/run.log || { echo "reset_tau: $$figure missing"; status=1; }; \
 	done; exit $$status

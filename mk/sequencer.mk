@@ -6,7 +6,6 @@ PYTHON   ?= python3
 YOSYS    ?= yosys
 IVERILOG ?= iverilog
 VVP      ?= vvp
-NGSPICE  ?= ngspice
 PDK_ROOT ?= /opt/pdk
 
 SEQUENCER_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -33,13 +32,7 @@ test-sequencer-rtl:
 	$(VVP) -n build/rtl/sequencer_tb.vvp
 
 # gate-level reset release
-# ngspice reads the kit's .spiceinit from the folder it runs in, so the deck is
-# run from its own folder under build/ and finds the netlist relative to itself.
-test-sequencer-spice: $(SEQUENCER_NETLIST)
-	rm -rf $(SEQUENCER_RUN)
-	mkdir -p $(SEQUENCER_RUN)
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(SEQUENCER_RUN)/
-	cd $(SEQUENCER_RUN) && PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 \
-		$(NGSPICE) -b $(CURDIR)/benches/seq_reset.sp > seq_reset.log 2>&1; \
-		status=$$?; grep -E '^[a-z_]+ = |^seq_reset: ' seq_reset.log; exit $$status
-	grep -q '^seq_bad_cycles = 0$$' $(SEQUENCER_RUN)/seq_reset.log
+test-sequencer-spice: $(SEQUENCER_NETLIST) deps
+	$(BLOCK_SIM) seq_reset --out $(SEQUENCER_RUN) > $(SEQUENCER_RUN).log 2>&1; \
+		status=$$?; grep -E '^[a-z_]+ = |^seq_reset: ' $(SEQUENCER_RUN)/spec/seq_reset/tt/run.log; exit $$status
+	grep -q '^seq_bad_cycles = 0$$' $(SEQUENCER_RUN)/spec/seq_reset/tt/run.log

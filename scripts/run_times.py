@@ -12,26 +12,28 @@ import sys
 from pathlib import Path
 
 
-def main(folder):
+def table(folder):
     folder = Path(folder)
     if not folder.is_dir():
-        sys.exit(f"run_times: no folder {folder}")
-    print("| bench | runs | minutes a run | minutes in all |")
-    print("|---|---|---|---|")
+        raise SystemExit(f"run_times: no folder {folder}")
+    lines = ["| bench | runs | minutes a run | minutes in all |", "|---|---|---|---|"]
     total = 0.0
     for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
         spans = []
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            deck, log = run / "run.sp", run / "run.log"
-            if deck.is_file() and log.is_file():
-                spans.append((log.stat().st_mtime - deck.stat().st_mtime) / 60)
+        for run in sorted(path for path in bench.rglob("run.sp")):
+            log = run.with_name("run.log")
+            if log.is_file():
+                spans.append((log.stat().st_mtime - run.stat().st_mtime) / 60)
         if spans:
             total += sum(spans)
-            print(f"| {bench.name} | {len(spans)} | {sum(spans) / len(spans):.1f} | {sum(spans):.1f} |")
-    print(f"| all benches | | | {total:.0f} |")
+            lines.append(f"| {bench.name} | {len(spans)} | {sum(spans) / len(spans):.1f} | {sum(spans):.1f} |")
+    if total == 0:
+        raise SystemExit(f"run_times: no timed run under {folder}")
+    lines.append(f"| all benches | | | {total:.0f} |")
+    return lines, total
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: run_times.py SPEC_FOLDER")
-    main(sys.argv[1])
+    print("\n".join(table(sys.argv[1])[0]))

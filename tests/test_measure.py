@@ -80,7 +80,7 @@ def exact_mean(vin, start, end, count=4000):
 
 
 def run(vin, slots, transfer=None, offsets=(0, 0, 0, 0), droop=(0, 0, 0, 0), common=(0, 0, 0, 0),
-        extra=None, wrong_chan=(), missing_select=()):
+        extra=None, wrong_chan=(), missing_select=(), residue=(0, 0, 0, 0)):
     """A table shaped like a whole-circuit run: window s belongs to cell s % 4 and is shown in slot s + 1."""
     extra = extra or {}
     transfer = transfer or (lambda cell, x, index: CELL_GAIN * x)
@@ -136,15 +136,17 @@ def run(vin, slots, transfer=None, offsets=(0, 0, 0, 0), droop=(0, 0, 0, 0), com
         points += [(readout - 12, base), (readout - 10, window.out), (readout + 10, window.out), (readout + 12, base)]
     data["vout"] = linear(points, ticks)
 
-    # held nodes: reset, integrate, hold
+    # held nodes: reset to a share of the last sample, integrate, hold
     for cell in range(4):
-        points = []
+        points, last = [], 0.0
         for window in windows[cell::4]:
             index = window.index
+            left = residue[cell] * last
             if index >= 1:
-                points.append((edge(index - 1) + 10, 0.0))
-            points += [(edge(index), 0.0), (edge(index + 1), window.held),
+                points.append((edge(index - 1) + 10, left))
+            points += [(edge(index), left), (edge(index + 1), window.held),
                        (edge(index + 3), window.held - droop[cell] * 2 * SLOT)]
+            last = window.held
         difference = linear(points, ticks)
         data[f"cp{cell}"] = VRST + common[cell] + difference / 2
         data[f"cn{cell}"] = VRST + common[cell] - difference / 2
@@ -490,17 +492,29 @@ def mismatch_input(time):
                      [0.0, 0.0, 0.4, 0.4, -0.4])
 
 
+def two_level_input(time):
+    middle = seconds(edge(9) + SLOT_TICKS // 2)
+    return np.interp(time, [0, middle - TICK, middle + TICK], [0.4, 0.4, -0.4])
+
+
+# the two-level run as the bench has it: one window of each cell at each level
+@pytest.mark.parametrize("stimulus, first, slots", [(mismatch_input, 2, 24), (two_level_input, 5, 10)])
 @pytest.mark.parametrize("odd, sign", [(0, 0.75), (2, -0.25)])
-def test_mismatch(odd, sign):
+def test_mismatch(stimulus, first, slots, odd, sign):
     gains = [1.0] * 4
     offsets = [0.0] * 4
     gains[odd], offsets[odd] = 1.003, 1.6e-3
     transfer = lambda cell, x, index: CELL_GAIN * gains[cell] * x
-    data, _ = run(mismatch_input, 26, transfer=transfer, offsets=offsets)
-    figures = benches.mismatch(data, seconds(edge(2)), 24)
+    # the window after each step is still settling, and must be left out
+    settling = {10: 0.01, 18: -0.01}
+    data, _ = run(stimulus, first + slots, transfer=transfer, offsets=offsets, extra=settling)
+    figures = benches.mismatch(data, seconds(edge(first)), slots)
     mean_gain = PATH_GAIN * 1.00075
     assert figures["offset_dev_pct"] == pytest.approx(100 * sign * 1.6e-3 / mean_gain * math.sqrt(4 / 3), rel=0.01)
     assert figures["gain_dev_pct"] == pytest.approx(100 * sign * 0.003 / 1.00075 * math.sqrt(4 / 3), rel=0.01)
+    assert figures[f"offset_ch{odd}_pct"] == pytest.approx(100 * 1.6e-3 / mean_gain, rel=0.01)
+    assert figures[f"gain_ch{odd}_pct"] == pytest.approx(100 * 0.75 * 0.003 / 1.00075, rel=0.01)
+    assert figures[f"offset_ch{(odd + 1) % 4}_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -572,26 +586,61 @@ def test_settle_no_steady_read_out():
 # residue
 # ------------------------------------------------------------------------------
 
-def residue_input(time):
-    middle = [seconds(edge(slot) + SLOT_TICKS // 2) for slot in (13, 25)]
+def residue_input(time, steps=(13, 22)):
+    """Full scale, changing sign in the middle of windows 13 and 22, which belong to cells 1 and 2."""
+    middle = [seconds(edge(slot) + SLOT_TICKS // 2) for slot in steps]
     return np.interp(time, [0, middle[0] - TICK, middle[0] + TICK, middle[1] - TICK, middle[1] + TICK],
                      [0.5, 0.5, -0.5, -0.5, 0.5])
 
 
-@pytest.mark.parametrize("sizes", [(5e-4, 2.5e-4), (2.5e-4, 5e-4)])
-def test_residue(sizes):
-    # windows 14 and 16 are the first after the fall, window 28 the first of cell 0 after the rise
-    extra = {14: sizes[0] * PATH_GAIN, 28: -sizes[1] * PATH_GAIN}
-    data, _ = run(residue_input, 38, offsets=(0.004, -0.002, 0.0, 0.001), extra=extra)
-    figures = benches.residue(data, seconds(edge(2)), 36)
-    assert figures["residue_pct"] == pytest.approx(100 * 5e-4, rel=0.01)
-    # the two cells whose window holds a step have no clean first sample after it
+def residue_figures(**options):
+    data, _ = run(residue_input, 34, offsets=(0.004, -0.002, 0.0, 0.001), **options)
+    return benches.residue(data, seconds(edge(2)), 32)
+
+
+@pytest.mark.parametrize("shares", [(4e-5, 1e-5, 0.0, 2e-5), (1e-5, 0.0, 2e-5, 4e-5)])
+def test_residue(shares):
+    figures = residue_figures(residue=shares)
+    assert figures["residue_pct"] == pytest.approx(100 * 4e-5, rel=0.01)
+    # each change of sign that falls in another cell's window counts once for every cell
     assert figures["residue_pairs"] == 6
 
 
 def test_residue_without_residue():
-    data, _ = run(residue_input, 38)
-    assert benches.residue(data, seconds(edge(2)), 36)["residue_pct"] == pytest.approx(0.0, abs=1e-6)
+    figures = residue_figures()
+    assert figures["residue_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["tail_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [(6e-3, 3e-3), (3e-3, 6e-3)])
+def test_residue_step_error(errors):
+    # windows 14 and 23 are the first after each step
+    figures = residue_figures(extra={14: -errors[0] * PATH_GAIN, 23: errors[1] * PATH_GAIN})
+    assert figures["step_error_pct"] == pytest.approx(100 * 6e-3, rel=0.01)
+    assert figures["tail_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["residue_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_residue_tail():
+    # window 19 is the second of cell 3 at -0.5 V
+    figures = residue_figures(extra={19: 3e-4 * PATH_GAIN})
+    assert figures["tail_pct"] == pytest.approx(100 * 3e-4, rel=0.01)
+    assert figures["step_error_pct"] < 100 * 1e-4
+
+
+def test_residue_needs_held_nodes():
+    data, _ = run(residue_input, 34)
+    del data["cp3"]
+    with pytest.raises(MeasureError):
+        benches.residue(data, seconds(edge(2)), 32)
+
+
+def test_residue_needs_every_cell():
+    # both steps in windows of cell 1, so cell 1 never sees a clean change of sign
+    data, _ = run(lambda time: residue_input(time, (13, 21)), 34)
+    with pytest.raises(MeasureError):
+        benches.residue(data, seconds(edge(2)), 32)
 
 
 # ------------------------------------------------------------------------------

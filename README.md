@@ -29,36 +29,14 @@ inn --+-> [ gm ] --yp,yn--> [ core: 4 x cell ] --cp0..3,cn0..3--> [ mux ] --> ou
 
 ## 2 Results
 
-Every figure below is from the schematic with estimated wire loads: no layout is drawn yet, and no figure comes from the model. The table gives each row's worst figure in the CI run of 23 December 2026, over the corners and samples that the row names.
+Every figure below is from the schematic with estimated wire loads, and none comes from the
+model. The table is written by `make results` from the sign-off report of the CI run that it
+names.
 
-| row | limit | worst | unit | where | status |
-|---|---|---|---|---|---|
-| function_tt | at most 0 | 0 |  | tt | met on the schematic |
-| function | at most 0 | 0 |  | tt | met on the schematic |
-| inl | at most 0.5 | 0.14565 | % | ss_cold | met on the schematic |
-| offset_sigma | at most 0.1 | 0.12823 | % | ss_hot, sigma of 16 samples | missed on the schematic |
-| gain_mismatch_sigma | at most 0.15 | 0.41716 | % | ss_cold, sigma of 16 samples | missed on the schematic |
-| gain_40mhz | at least -0.5, at most 0.5 | -0.32138 | dB | ss_cold | met on the schematic |
-| droop | at most 0.1 | 0.078431 | % | ss_cold | met on the schematic |
-| mux_settling | at most 0.1 | 0.058321 | % | ff_hot | met on the schematic |
-| power | at most 12 | 11.195 | mW | tt | met on the schematic |
-| held_cm | at most 200 | 118.62 | mV | ff_hot | met on the schematic |
-| inl_typ_stretch | at most 0.25 | 0.13005 | % | tt | met on the schematic (stretch) |
-| loop_phase_margin | at least 60 | 64.071 | deg | ff_hot | met on the schematic |
-| bias_startup | at most 5 | 0.14046 | us | ss_hot t_ramp=1e-08 | met on the schematic |
-| model_agreement | at most 0.2 |  | % |  | not measured |
-| sfdr_stretch | at least 55 |  | dB |  | not measured (stretch) |
-| sequencer_bench | at most 0 |  |  |  | not measured |
-| sequencer_reset | at most 0 |  |  |  | not measured |
-| sequencer_routing | at most 0 |  |  |  | not measured |
-| sequencer_setup | at least 0 |  | ns |  | not measured |
-| sequencer_hold | at least 0 |  | ns |  | not measured |
-| channel_offset_spread | at most 0.1 | 0.004716 | % | ss_hot | met on the schematic |
-| channel_gain_spread | at most 0.15 | 0.015771 | % | ss_cold | met on the schematic |
-| reset_residue | at most 0.01 | 1.1985 | % | ss_cold | missed on the schematic |
-| held_cm_vcm | at most 200 | 185.88 | mV | ff_hot vcm=1.55 | met on the schematic |
+<!-- begin results: written by make results from the sign-off report -->
+<!-- end results: written by make results from the sign-off report -->
 
-The transfer and INL of the ramp at tt (schematic) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the same CI run; `make ramp-plot` makes the same plot from a fresh run.
+The transfer and INL of the ramp at tt (schematic) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the CI run named in the table. `make ramp-plot` makes the same plot from a fresh run, in `build/ramp_tt.png`.
 
 ![ramp at tt](doc/ramp_tt.png)
 
@@ -70,7 +48,8 @@ must be installed. Only a run whose last line begins with `SIGNOFF PASS` is sign
 line that begins with `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`;
 `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
 
-To run the ramp at the typical corner and plot its transfer (written to `doc/ramp_tt.png`):
+Each command installs the Python packages of `requirements.txt` first. To run the ramp at
+the typical corner and plot its transfer (written to `build/ramp_tt.png`, about 15 minutes):
 
 ```
 make ramp-plot
@@ -98,7 +77,7 @@ The IP has the pins in the table below.
 | vcm | analog input | 1.5 V +- 50 mV | input common-mode reference |
 | clk | logic input | vddl | 100 MHz slot clock, duty 45 to 55% |
 | rst_n | logic input | vddl | sequencer reset, active low |
-| outp, outn | analog output | 1.4 to 2.2 V | channel shown in the current slot |
+| outp, outn | analog output | 1.4 to 2.2 V | channel shown in the current slot, outp - outn rising with inp - inn |
 | chan[1:0] | logic output | vddl | index of the channel shown |
 
 The first held value after rst_n is released is not valid: its window starts while the
@@ -107,21 +86,12 @@ and measures the read-outs from 50 ns on (review finding R17).
 
 ## 5 Run times
 
-Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in the CI run of 23 December 2026 on 8 cores, taken from the start and end of each run folder, and the whole CI run's wall time. Up to seven other single-threaded ngspice runs shared the machine during that run, so the times read higher than on an idle machine.
+Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in
+the CI run named in section 2, taken from the start and end of each run folder while up to
+seven other runs shared the machine.
 
-| bench | runs | minutes a run | minutes in all |
-|---|---|---|---|
-| droop | 12 | 2.9 | 34.8 |
-| mismatch | 64 | 4.1 | 264.3 |
-| ramp | 4 | 14.3 | 57.0 |
-| residue | 4 | 5.8 | 23.4 |
-| settle | 4 | 4.7 | 18.7 |
-| sine40 | 4 | 9.0 | 36.0 |
-| stability | 4 | 0.1 | 0.4 |
-| startup | 8 | 0.0 | 0.3 |
-| all benches | | | 435 |
-
-The whole CI run (tool installs, build, tests and sign-off) took 61m5.285s of wall time on 8 cores (446 CPU-minutes), over the 30-minute aim and inside the 120-minute limit. On a 2-core machine the sign-off alone would take about four times as long.
+<!-- begin run times: written by make results from the sign-off report -->
+<!-- end run times: written by make results from the sign-off report -->
 
 ## 6 Repository
 
