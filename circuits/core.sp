@@ -13,10 +13,4 @@ XCELL1 vdd vss yp yn zp zn vrst in1 ip1 rb1 cp1 cn1 cell
 XCELL2 vdd vss yp yn zp zn vrst in2 ip2 rb2 cp2 cn2 cell
 XCELL3 vdd vss yp yn zp zn vrst in3 ip3 rb3 cp3 cn3 cell
 
-* wire load estimates until the core is extracted
-XCWYP yp vss cparasitic c=40f   $ estimate: 300 um of Metal2 to four cells
-XCWYN yn vss cparasitic c=40f   $ as XCWYP
-XCWZP zp vss cparasitic c=40f   $ as XCWYP
-XCWZN zn vss cparasitic c=40f   $ as XCWYP
-
 .ends core

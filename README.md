@@ -62,7 +62,8 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does (tool installs,
-build, tests and sign-off).
+build, tests and sign-off). `make layout` draws the core in `build/layout/core.gds`, and
+`make layout-check` runs its DRC, LVS and extraction.
 
 ## 4 Pins
 
@@ -104,6 +105,7 @@ The folders are listed below.
 | rtl | phase sequencer and its Yosys script |
 | measure | Python measurements of the benches (INL, boxcar fit, droop, settling, mismatch) |
 | scripts | gm/ID and delay table builders, netlist writer, plots |
-| signoff | sign-off configuration, its locked limits and the pending list |
+| layout | gdstk script of the drawn core, with the kit's PCells |
+| signoff | sign-off configurations (the sampler, and the drawn core alone), the locked limits and the pending list |
 | tests | pytest and Icarus tests, planted faults, test cases |
 | doc | design review findings and design notes |

@@ -98,3 +98,53 @@ nets, taken from the tt operating point. With them, the operating point of all 9
 that CI run's decks converged (run by hand, operating point only): 91 by gmin stepping,
 one, mismatch sample 10 at ss_cold, by the transient fallback. In the next CI run
 (23 December 2026) every run reached its operating point.
+
+## Operating point after the sampler was split from its sequencer
+
+Symptom: once the top level became the sampler plus its sequencer (same devices, other
+hierarchy), the residue bench at tt and mismatch sample 2 at ss_cold stopped at the
+operating point with "Transient op failed, timestep too small" (runs by hand through
+`signoff sim`, schematic, 23 December 2026).
+
+Cause: gmin and source stepping fail on the whole circuit in every run, and the
+operating point always came from ngspice's transient fallback, which starts from the
+solution guess with the supplies already at their values. Whether that transient gets
+through depends on the matrix order, as the note above found.
+
+Fix: every simulation finds its operating point by a 2 us transient whose supplies rise
+in 1 ns (`optran 0 0 0 10n 2u 1n` in the configuration's init lines), which also skips the
+stepping that always failed. The droop bench at tt and at vcm of 1.45 and 1.55 V failed all
+three operating points with the transient alone and passed all three with the supply ramp,
+with droop 0.069% at tt (runs by hand through `signoff sim`, schematic). The sixth field is
+the ramp time in seconds: a value of 1 is refused as "Optran ramp time larger than final
+time", and ngspice then falls back on its default.
+
+## The drawn core in the whole circuit
+
+The droop bench at tt on the extracted core (capacitance only) read 0.141%, 0.145% and
+0.139% at vcm of 1.5, 1.45 and 1.55 V, against 0.069% on the schematic (runs by hand
+through `signoff sim` with a copy of the configuration that gives the core its layout). The
+drawn core is therefore not yet placed in the configuration, and the cause is still to be
+found. The likely path is coupling from the gate lines that run under the switch row to the
+held nodes of the holding cells.
+
+## Simulator tolerance
+
+The mismatch bench (two levels, sequencer on transistors, schematic) was run by hand with
+four fixed-seed samples at tt and at ss_cold for each setting, and each channel's offset and
+gain deviation from the mean of the four was compared sample by sample with the run at
+reltol 1e-4. A setting passes when no channel moves by more than 5% of its limit (0.005% of
+full scale in offset, 0.0075% in gain).
+
+| setting | CPU minutes a run | worst offset move | worst gain move | verdict |
+|---|---|---|---|---|
+| reltol 1e-4 (reference) | 2.4 | | | |
+| reltol 3e-4 | 2.2 | 0.0049% | 0.0167% | fails on gain |
+| reltol 1e-4, trtol 15 | about 2.4 | 0.0062% | 0.0125% | fails on both |
+| reltol 1e-3 (one nominal run at tt, old mismatch deck) | about half | 0.0019% | 0.0321% | fails on gain |
+
+These runs were made before the supply-ramped operating point above, and samples whose
+operating point failed in either run of a pair were not compared (ss_cold sample 2 of the
+reference, and four samples of the trtol run), so the table rests on seven and four
+samples. The tolerance therefore stays at reltol 1e-4, and CI time is taken from shorter transients
+and from benches that feed the slot signals from kit cells instead.
