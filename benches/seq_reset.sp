@@ -49,8 +49,8 @@ Xrst  rst_n   rst_in  vddl_aux vss sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * sequencer and its loads
 * ------------------------------------------------------------------------------
-Xdut vddl_dut vss clk rst_n slot0 slot1 slot2 slot3 ahead0 ahead1 ahead2 ahead3 run
-+    rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 sequencer
+Xdut vddl_dut vss clk rst_n slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3
++    chan0 chan1 sequencer
 
 Xload0  load0  slot0    vddl_aux vss sg13g2_inv_1
 Xload1  load1  slot1    vddl_aux vss sg13g2_inv_1
@@ -62,18 +62,13 @@ Xload6  load6  rst_ph2  vddl_aux vss sg13g2_inv_1
 Xload7  load7  rst_ph3  vddl_aux vss sg13g2_inv_1
 Xload8  load8  chan0    vddl_aux vss sg13g2_inv_1
 Xload9  load9  chan1    vddl_aux vss sg13g2_inv_1
-Xload10 load10 ahead0   vddl_aux vss sg13g2_inv_1
-Xload11 load11 ahead1   vddl_aux vss sg13g2_inv_1
-Xload12 load12 ahead2   vddl_aux vss sg13g2_inv_1
-Xload13 load13 ahead3   vddl_aux vss sg13g2_inv_1
-Xload14 load14 run      vddl_aux vss sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
 * transient and checks
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save clk rst_n vddl_dut slot0 slot1 slot2 slot3 ahead0 ahead1 ahead2 ahead3 run rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 i(Vdut)
+save clk rst_n vddl_dut slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 i(Vdut)
 tran 1n 346n
 
 set seq_bad = 0
@@ -256,55 +251,6 @@ end
 let slot_skew_ps = spread * 1e12
 let clk_to_slot_ps = mean(rises) * 1e12
 
-* ahead edge skew and delay from the falling clock edge, last revolution
-let ahead_rises = vector(4)
-let ahead_falls = vector(4)
-let ar0 = -1
-let ar1 = -1
-let ar2 = -1
-let ar3 = -1
-let af0 = -1
-let af1 = -1
-let af2 = -1
-let af3 = -1
-meas tran ar0 when v(ahead0)=vh rise=last
-meas tran ar1 when v(ahead1)=vh rise=last
-meas tran ar2 when v(ahead2)=vh rise=last
-meas tran ar3 when v(ahead3)=vh rise=last
-meas tran af0 when v(ahead0)=vh fall=last
-meas tran af1 when v(ahead1)=vh fall=last
-meas tran af2 when v(ahead2)=vh fall=last
-meas tran af3 when v(ahead3)=vh fall=last
-if ar0 le 0 | ar1 le 0 | ar2 le 0 | ar3 le 0 | af0 le 0 | af1 le 0 | af2 le 0 | af3 le 0
-  echo seq_reset: ahead edge not found
-  let tmp = $failures + 1
-  set failures = "$&tmp"
-end
-let ahead_rises[0] = ar0 - first - 10n * floor((ar0 - first) / 10n)
-let ahead_rises[1] = ar1 - first - 10n * floor((ar1 - first) / 10n)
-let ahead_rises[2] = ar2 - first - 10n * floor((ar2 - first) / 10n)
-let ahead_rises[3] = ar3 - first - 10n * floor((ar3 - first) / 10n)
-let ahead_falls[0] = af0 - first - 10n * floor((af0 - first) / 10n)
-let ahead_falls[1] = af1 - first - 10n * floor((af1 - first) / 10n)
-let ahead_falls[2] = af2 - first - 10n * floor((af2 - first) / 10n)
-let ahead_falls[3] = af3 - first - 10n * floor((af3 - first) / 10n)
-let ahead_spread = vecmax(ahead_rises) - vecmin(ahead_rises)
-if vecmax(ahead_falls) - vecmin(ahead_falls) gt ahead_spread
-  let ahead_spread = vecmax(ahead_falls) - vecmin(ahead_falls)
-end
-let ahead_skew_ps = ahead_spread * 1e12
-let clk_to_ahead_ps = mean(ahead_rises) * 1e12
-
-* ahead leads slot by half a period
-let ahead_lead_bad = 0
-let n = 0
-while n lt 4
-  if ahead_rises[n] gt 5.5n | ahead_rises[n] lt 4.5n | ahead_falls[n] gt 5.5n | ahead_falls[n] lt 4.5n
-    let ahead_lead_bad = ahead_lead_bad + 1
-  end
-  let n = n + 1
-end
-
 * supply current over the same revolution
 let window_start = first + 30 * 10n
 let window_end = first + 34 * 10n
@@ -326,12 +272,9 @@ echo rst_ph_bad_cycles = $phase_bad
 echo meas_failures = $failures
 echo slot_skew_ps = $&slot_skew_ps
 echo clk_to_slot_ps = $&clk_to_slot_ps
-echo ahead_skew_ps = $&ahead_skew_ps
-echo clk_to_ahead_ps = $&clk_to_ahead_ps
-echo ahead_lead_bad = $&ahead_lead_bad
 echo idd_ua = $&idd_ua
 
-let total = $seq_bad + $order_bad + $chan_bad + $phase_bad + $failures + ahead_lead_bad
+let total = $seq_bad + $order_bad + $chan_bad + $phase_bad + $failures
 if total gt 0 | $events ne 7
   echo seq_reset: FAIL
   quit 1

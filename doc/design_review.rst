@@ -13,7 +13,9 @@ The architecture plan was reviewed before design work by readers who had only th
 specification and the plan. They worked concrete cases through it and reported the
 faults below. A second reading of the plan added R9 to R11, and a reading of the changes
 made in the first build (levels with a vcm port, the sequencer's output register, four
-driver variants, the added rows) added R12 to R18. Each finding is covered by a bench or a
+driver variants, the added rows) added R12 to R18. The review of the first landing added
+R19 to R26, a fresh reading of the plan for window edges from one clock edge added R27
+to R32, and the drawn core added R33. Each finding is covered by a bench or a
 run, named in the table with its state in the CI run of 23 December 2026 on the schematic,
 unless the entry names another run.
 
@@ -136,3 +138,104 @@ unless the entry names another run.
      - minor
      - The block benches (front_dc, driver, mux, follower, seq_reset) run without the shunt.
      - make test-front and test-drivers, and the sequencer tests. Met.
+   * - R19
+     - The handover is a rise: at every handover of the ramp at tt the outgoing N-steer gate
+       overshoots 0.25 V above vhn, y rises by 0.18 V and z falls by up to 153 mV. Two
+       switches sharing the current lift y by at least 54 mV, so an overlap cannot hold
+       y within 50 mV either.
+     - serious
+     - Gates cross about 60 mV below vhn (above vlp), both switches above 10% of the
+       current for at most about 70 ps, neither below it for more than 30 ps, no overshoot
+       past a rail by more than 50 mV.
+     - ramp bench prints y and z excursions; driver bench. Open: a first cut on a side branch
+       (driver bench by hand, schematic) crosses 58 to 76 mV below vhn but keeps both N-steer
+       switches on for 225 to 337 ps and overshoots vhn by 144 to 225 mV. Not on main.
+   * - R20
+     - A window's length carries four drivers' delay mismatch: gain_mismatch_sigma 0.17% at
+       tt and 0.42% at ss_cold.
+     - serious
+     - Every window edge from one shared clock edge through one edge-triggered last stage per
+       driver; the sequencer's ahead register holds the next slot state.
+     - window bench (window-length deviation under mismatch). Open: the first cut reads 8.7 to
+       16 ps against 5 ps and draws 12.77 mW at tt against 12 mW (runs by hand, schematic),
+       so main keeps today's drivers. In the pending list.
+   * - R21
+     - The kit's 3 nm length spread makes each 160 um reset switch's released charge vary by
+       0.6 to 0.95 fC, 0.04 to 0.08% of full scale in channel offset.
+     - serious
+     - Reset switches sized for the time the slot gives; offset and gain sigma broken down by
+       device group.
+     - offset_sigma. Open: not resized, breakdown not run. In the pending list.
+   * - R22
+     - Benches kept the window after an input step, so reset_residue measured the front end's
+       step settling, and the mismatch fits shifted channel 0's mean gain deviation.
+     - serious
+     - reset_residue read on the held nodes just before each window, every cell at every sign
+       change; step error and drift printed as their own figures; one window left out after
+       every level change in the mismatch bench.
+     - residue and mismatch benches with known-answer tests. Done. The held-node residue reads
+       0.0018 to 0.0039% at tt, ss_cold and ff_hot and 0.051% at ss_hot (open); the first
+       window after a full-scale step is 0.16 to 0.25% off and the drift after it 0.07 to
+       0.12% (residue bench by hand, four corners, schematic). The drift's source is not found.
+   * - R23
+     - CI took 66 minutes and 446 CPU-minutes, and would not land on 2 cores.
+     - serious
+     - Two-level mismatch transient, shorter droop, a tolerance study, kit-cell slot signals
+       once R20 holds.
+     - README run-time table. Partly done: the mismatch transient is 162 ns (was 220) and the
+       droop 117 ns (was 160). reltol 3e-4 and trtol 15 each move a channel's gain by more than
+       5% of its limit, so the tolerance stays (design note on integration). Open until R20.
+   * - R24
+     - Both README commands failed on a fresh machine, and ramp-plot overwrote the committed
+       plot.
+     - serious
+     - make installs requirements.txt first; ramp-plot writes to build/.
+     - both commands tried in a fresh clone with an empty HOME.
+   * - R25
+     - The README results were pasted, and decks named the kit's install folder.
+     - minor
+     - make results writes the tables from the sign-off report; decks carry no model lines and
+       hand runs go through signoff sim.
+     - make results in the README. Done.
+   * - R26
+     - The transfer was inverting.
+     - minor
+     - The mux's cp side is the outn pin, so outp - outn rises with inp - inn.
+     - ramp (gain printed positive). Done.
+   * - R27
+     - In the plan for one clock edge, cell 3 integrated without limit during reset.
+     - serious
+     - All four reset phases stay high during reset, as the sequencer already does.
+     - Icarus sequencer test. Answered in the plan.
+   * - R28
+     - Nothing in that plan placed the crossing 60 mV below vhn over corners.
+     - serious
+     - The turn-off lags the turn-on by about three of its time constants, made by a replica
+       of the turn-on stage.
+     - driver bench at the corners. Open with R19.
+   * - R29
+     - Conduction and overshoot were undefined, and two limits contradicted each other.
+     - minor
+     - A switch conducts above 10% of the current; "overshoots" replaces "leaves".
+     - driver bench. Answered in the plan.
+   * - R30
+     - The setup and hold of the last stage had no delay budget, and a 0.2 ns shift could not
+       show it.
+     - minor
+     - Data path within 1.5 ns of the clock path; the window bench shifts ahead by 1.5 ns.
+     - window bench (window_shift). Open with R20.
+   * - R31
+     - With vdd up before vddl, the vdd-domain stages could start with no switch on.
+     - minor
+     - The logic supply comes up before vdd or with it.
+     - start-up case. Open with R20.
+   * - R32
+     - The new clock line's power was not in the budget.
+     - minor
+     - The steering drivers with the clock shifter draw no more than today's.
+     - ramp power. Open: the first cut draws 730 uA against 269 uA.
+   * - R33
+     - On the extracted core the droop bench reads 0.14% at tt against 0.1%.
+     - serious
+     - Not found yet; the benches keep the schematic core until it is mended.
+     - droop bench on the extracted core, by hand (design note on integration). Open.

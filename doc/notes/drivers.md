@@ -31,3 +31,25 @@ The overlap is a difference of two delays through hv devices, so it scales with 
 ## 5 Supply current
 
 The sixteen drivers draw 549 uA from vdd at tt, against 150 uA in the power budget. The reset drivers take 211 uA, mostly to charge the 0.5 pF of reset switch gates through 3.3 V, the P-steer drivers 166 uA, the N-steer drivers 103 uA and the select drivers 69 uA (driver bench, schematic). The extra 1.3 mW is not yet taken from elsewhere in the budget.
+
+## 6 Steering from one clock edge, first cut
+
+Symptom: the first cut of the plan for window edges from one shared clock edge (sequencer
+`ahead` register and `run` output, a clock shifter, an edge-triggered last stage per
+steering driver) kept the sampler working at tt (no bad sample, INL 0.124%, ramp by hand on
+the schematic), but drew 12.77 mW at tt against 12 mW, kept both N-steer switches on for
+225 to 337 ps and both P-steer switches for 717 to 923 ps against about 70 ps, overshot vhn
+by 144 to 225 mV, and left window-length deviations of 8.7 to 16 ps against 5 ps (driver and
+window benches by hand at tt, ss_cold and ss_hot; the driver bench found no operating point
+at ff_hot). The ramp took about 30 CPU-minutes against 15.
+
+Cause: the eight output stages swing their gates through the full 3.3 V at every clock, and
+with the flops and the clock shifter toggling at 100 MHz the steering drivers draw 730 uA
+against 269 uA. The 3.3 V edge couples onto the N-steer gate through the output devices'
+overlap capacitance, and the P-steer turn-off replica only starts once its flop output is
+about 1 V above vlp, which adds about 0.5 ns of lag.
+
+Fix: not made yet, and main keeps the drivers of sections 1 to 5. The next cut clocks each
+driver only in the cycle in which its data changes, drives the output gates from the switch
+rails, and gives the P-steer replica a stage referred to vlp. The first cut is kept on the
+side branch steering-clock-first-cut.
