@@ -119,6 +119,10 @@ with droop 0.069% at tt (runs by hand through `signoff sim`, schematic). The six
 the ramp time in seconds: a value of 1 is refused as "Optran ramp time larger than final
 time", and ngspice then falls back on its default.
 
+In the CI run of af41761 (23 December 2026) one of 64 mismatch runs, sample 2 at ff_hot,
+still lost its operating point with the supply ramp, so the two mismatch rows were not
+measured there. Every other run of that CI converged. The operating point is still open.
+
 ## The drawn core in the whole circuit
 
 The droop bench at tt on the extracted core (capacitance only) read 0.141%, 0.145% and
