@@ -21,9 +21,9 @@ save v(inp) v(inn) v(outp) v(outn) v(clk) v(chan0) v(chan1) v(vdd) v(vddl)
 + v(xdut.xsampler.cn0) v(xdut.xsampler.cn1) v(xdut.xsampler.cn2) v(xdut.xsampler.cn3)
 + v(xdut.xsampler.yp) v(xdut.xsampler.yn) v(xdut.xsampler.zp) v(xdut.xsampler.zn) v(xdut.xsampler.vhn) v(xdut.xsampler.vlp) v(xdut.xsampler.vrst)
 + i(VDD) i(VDDL)
-* Gmin and source stepping never find the whole circuit's operating point, and
-* the transient fallback stops on some decks unless it ramps the supplies.
-optran 0 0 0 10n 2u 1n
+* Gmin stepping finds most operating points, and the supply-ramped transient
+* takes the rest; neither alone got every mismatch sample through.
+optran 0 1 1 10n 2u 1n
 tran 50p 720n
 
 * power over 16 whole cycles

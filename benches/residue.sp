@@ -20,9 +20,9 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.xsampler.sel0) v(xdut.xsampler.sel1) v(xdut.xsampler.sel2) v(xdut.xsampler.sel3)
 + v(xdut.xsampler.cp0) v(xdut.xsampler.cp1) v(xdut.xsampler.cp2) v(xdut.xsampler.cp3)
 + v(xdut.xsampler.cn0) v(xdut.xsampler.cn1) v(xdut.xsampler.cn2) v(xdut.xsampler.cn3)
-* Gmin and source stepping never find the whole circuit's operating point, and
-* the transient fallback stops on some decks unless it ramps the supplies.
-optran 0 0 0 10n 2u 1n
+* Gmin stepping finds most operating points, and the supply-ramped transient
+* takes the rest; neither alone got every mismatch sample through.
+optran 0 1 1 10n 2u 1n
 tran 50p 300n
 linearize
 let vin = v(inp) - v(inn)

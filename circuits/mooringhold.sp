@@ -75,11 +75,6 @@ XCWHN2 cn2 vss cparasitic c=25f   $ as XCWHP0
 XCWHN3 cn3 vss cparasitic c=25f   $ as XCWHP0
 XCWVH vhn vss cparasitic c=60f     $ estimate: driver rail along 16 drivers
 XCWVL vlp vss cparasitic c=60f   $ as XCWVH
-XCWVR vrst vss cparasitic c=60f    $ estimate: reset rail along the core
-XCWYP yp vss cparasitic c=40f      $ estimate: 300 um of Metal2 to four cells, until the extracted core is simulated
-XCWYN yn vss cparasitic c=40f   $ as XCWYP
-XCWZP zp vss cparasitic c=40f   $ as XCWYP
-XCWZN zn vss cparasitic c=40f   $ as XCWYP
 XCWIP inp vss cparasitic c=20f     $ estimate: pad to transconductor
 XCWIN inn vss cparasitic c=20f   $ as XCWIP
 

@@ -287,10 +287,12 @@ def main(target):
         for x0 in (left, right - 2.0):
             vias(core, "topvia1", x0, y0, x0 + 2.0, y1, 0.42, 0.42, 0.42)
 
-    # ---- channel: one TopMetal1 track a hold node, full width, vss shields at both ends
-    # No track lies beside the other side of its own cell: cp and cn move apart in a
-    # window, so a coupling between them would count twice in that cell's gain.
-    order = ["vss", "cp0", "cn1", "cp2", "cn3", "cp1", "cn0", "cp3", "cn2", "vss"]
+    # ---- channel: one TopMetal1 track a hold node, full width, a vss shield on each side
+    # Every hold track lies between two shields. Side by side, a track took about 15 fF
+    # from the other side of a neighbouring cell, which moves in that cell's reset and
+    # window while this one holds, and the held value drooped by 0.14%.
+    held = ["cp0", "cn1", "cp2", "cn3", "cp1", "cn0", "cp3", "cn2"]
+    order = ["vss"] + [name for hold in held for name in (hold, "vss")]
     track = {}
     for index, name in enumerate(order):
         y1 = bottom - 2.0 - 4.0 * index

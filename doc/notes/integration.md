@@ -121,7 +121,17 @@ time", and ngspice then falls back on its default.
 
 In the CI run of af41761 (23 December 2026) one of 64 mismatch runs, sample 2 at ff_hot,
 still lost its operating point with the supply ramp, so the two mismatch rows were not
-measured there. Every other run of that CI converged. The operating point is still open.
+measured there. Every other run of that CI converged.
+
+That sample's transient stopped with NaN on every node, clk's source node included, with
+the Sparse solver and with KLU alike. A first step of 1 ns or a ramp of 20 ns got it
+through, and so did dynamic gmin stepping, in 48 s against 171 s. Every whole-circuit deck
+now asks for gmin and source stepping first and keeps the supply-ramped transient as the
+fallback (`optran 0 1 1 10n 2u 1n`). An operating-point run of the six whole-circuit benches
+at the four corners with the 16 mismatch samples (92 runs, transients cut to 2 ns, by hand
+through `signoff sim`, schematic, 23 December 2026) converged in every run: 86 by gmin
+stepping and 6 by the transient. The operating point of ff_hot sample 1 took 30 s against
+51 s with the transient alone.
 
 ## The drawn core in the whole circuit
 
@@ -131,6 +141,30 @@ through `signoff sim` with a copy of the configuration that gives the core its l
 drawn core is therefore not yet placed in the configuration, and the cause is still to be
 found. The likely path is coupling from the gate lines that run under the switch row to the
 held nodes of the holding cells.
+
+## Drift of samples at one level
+
+Symptom: in the residue bench at tt, the read-out samples of one cell at one level drift by
+up to 0.067% of full scale over 40 ns (tail_pct), both in the first level after start-up
+and after each full-scale step.
+
+Cause, as far as found: the rails are still settling from start-up at the end of the run.
+Over 50 to 290 ns vlp rises by 64 mV, the P-steer sources' drain node z by 46 mV and vrst
+falls by 11 mV, because the drivers' mean load moves each rail's follower by tens of mV and
+the 38 pF decoupling gives time constants near 80 ns. The transconductor is not it: the
+difference of its triode drains settles within 5 ns of a step. Five runs of a copy of the
+residue bench with extra probes (tt, schematic, by hand through `signoff sim`) gave the
+figures below, as the largest drift of a cell's samples within one level.
+
+| Run                                          | first level | after the steps   | tail_pct |
+|----------------------------------------------|-------------|-------------------|----------|
+| as built                                     | 0.067%      | 0.021 to 0.056%   | 0.067%   |
+| rail followers five times wider              | not split   | not split         | 0.066%   |
+| vrst forced by an ideal source               | 0.006%      | 0.013 to 0.043%   | 0.043%   |
+| vrst, vhn and vlp forced                     | not split   | not split         | 0.050%   |
+
+The reset rail's settling sets the drift of the first level. The drift after a step stays
+when every rail is forced, and its source is not found yet.
 
 ## Simulator tolerance
 

@@ -11,8 +11,8 @@ units of every capacitor are point-symmetric about the array centre.
 
 Every column carries two TopMetal2 lines, one over rows 0 and 1 and one over rows 2 and 3,
 and each unit's top plate is tapped by a 3 um TopMetal1 strip under its own line. Below the
-array a channel of ten full-width TopMetal1 tracks joins the two lines of each hold node, with
-a vss shield at each end. The dummy columns are drawn as used columns, strips and lines
+array a channel of full-width TopMetal1 tracks joins the two lines of each hold node, and
+every hold track lies between two vss shields. The dummy columns are drawn as used columns, strips and lines
 included, and are tied to vss with the dummy rows and the bottom plate.
 
 The switch row lies below the channel, one translated copy of the same switch group under
@@ -30,12 +30,12 @@ the planted fault.
 
 | Figure                                   | Value                         |
 |------------------------------------------|-------------------------------|
-| outline                                  | 214.0 um x 215.8 um           |
-| area (core.area_um2)                     | 46,170 um2                    |
-| wiring capacitance, all nets (core.wiring_fF) | 1,045 fF                 |
-| core_gain_spread_pct at tt               | 0.027 %                       |
-| core_gain_spread_pct at ss_cold          | 0.019 %                       |
-| core_gain_spread_pct at ff_hot           | 0.032 %                       |
+| outline                                  | 214.0 um x 243.8 um           |
+| area (core.area_um2)                     | 52,162 um2                    |
+| wiring capacitance, all nets (core.wiring_fF) | 1,195 fF                 |
+| core_gain_spread_pct at tt               | 0.030 %                       |
+| core_gain_spread_pct at ss_cold          | 0.018 %                       |
+| core_gain_spread_pct at ff_hot           | 0.026 %                       |
 
 The same bench on the schematic gives 0.0002% at tt and 0.0001% at ss_cold, so the spread
 above is the drawn wiring's. Each node's wiring capacitance, summed over all its coupling
@@ -43,16 +43,15 @@ capacitors in build/signoff/core/netlists/core.spice, is listed below.
 
 | Node        | Wiring (fF) |
 |-------------|-------------|
-| yp          | 27.1        |
+| yp          | 27.0        |
 | yn          | 26.2        |
 | zp          | 32.9        |
 | zn          | 32.9        |
 | vrst        | 158.4       |
-| cp0         | 88.9        |
-| cp1 to cp3  | 88.6        |
-| cn0, cn1    | 88.6        |
-| cn2         | 88.7        |
-| cn3         | 88.5        |
+| cp0         | 95.1        |
+| cp1 to cp3  | 94.8        |
+| cn0, cn1, cn3 | 94.8      |
+| cn2         | 94.9        |
 
 ## 3 Findings
 
@@ -89,16 +88,22 @@ three current sources and starts the held nodes at the reset level with .ic.
 
 ## 4 Extracted core in the whole sampler
 
-The droop bench was run at tt from a copy of the project's configuration in which the
-library lists core in place of cell, once on the extracted core and once on the schematic.
-The copy left out the [spice] init line `optran 0 0 0 10n 5u 1`, which ngspice refused with
-"Optran ramp time larger than final time" on both runs. The figures are listed below.
+Symptom: with the extracted core in place of the cell schematics, the droop bench at tt read
+0.141%, 0.145% and 0.139% at vcm of 1.5, 1.45 and 1.55 V against 0.069% on the schematic
+(review finding R33).
 
-| Run                                  | droop_pct | cm_dev_mv | cm_dev_mv at vcm 1.45 V | cm_dev_mv at vcm 1.55 V |
-|--------------------------------------|-----------|-----------|-------------------------|-------------------------|
-| extracted core (build/layout_run/droop)           | 19.34 | 47.8 | 23.3 | 112.3 |
-| schematic core (build/layout_run/droop_schematic) | 16.08 | 82.3 | 16.3 | 147.8 |
+Cause: the channel had its hold tracks side by side, 2 um apart. Each track took about 15 fF
+from the other side of a neighbouring cell (cn0 from cp1 and cp3, cp0 from cn1, and so on),
+and those nodes move by up to 0.4 V in their reset and window while this cell holds. The
+coupling is not the same on the two sides of a cell, so it reached the held difference.
 
-Both runs miss the droop row of 0.1% by two orders of magnitude with the same schematic
-blocks around the core, so the whole circuit in that state, not the drawn core, sets the
-droop. The two runs differ by 3.3 points of droop and 34 mV of held common mode.
+Fix: a vss shield between every two hold tracks. The core grew from 215.8 to 243.8 um in
+height, and every hold node now carries 94.8 to 95.1 fF of wiring, almost all of it to
+vss. The droop bench at tt on the extracted core then read 0.061%, 0.058% and 0.064% at vcm
+of 1.5, 1.45 and 1.55 V, with held common mode 44, 28 and 109 mV (runs by hand through
+`signoff sim` with the core's layout in the configuration, 23 December 2026). DRC, LVS and
+the core's own row passed (`signoff run signoff/core.toml`, figures in section 2).
+
+The configuration now gives the core its layout, so every bench simulates the extracted
+core, and the top level lost the estimated loads of the nets inside it (yp, yn, zp, zn and
+the reset rail).
