@@ -235,7 +235,10 @@ unless the entry names another run.
      - The steering drivers with the clock shifter draw no more than today's.
      - ramp power. Open: the first cut draws 730 uA against 269 uA.
    * - R33
-     - On the extracted core the droop bench reads 0.14% at tt against 0.1%.
+     - On the extracted core the droop bench read 0.14% at tt against 0.1%.
      - serious
-     - Not found yet; the benches keep the schematic core until it is mended.
-     - droop bench on the extracted core, by hand (design note on integration). Open.
+     - A vss shield between every two hold tracks of the core's channel, which had taken
+       about 15 fF from the other side of a neighbouring cell.
+     - droop bench on the extracted core, which every bench now simulates. Done: 0.058 to
+       0.064% at tt over the common-mode range (by hand, extracted core; design note on the
+       core layout).

@@ -91,7 +91,10 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does (tool installs,
 build, tests and sign-off). `make layout` draws the core in `build/layout/core.gds`, and
-`make layout-check` runs its DRC, LVS and extraction.
+`make layout-check` runs its DRC, LVS and extraction. Two longer runs stay outside CI:
+`make crossings` runs the block benches at the crossing corners and writes
+doc/crossings.rst (about 63 CPU-minutes), and `make mismatch-200` runs the mismatch bench with
+200 samples at tt and ss_cold and prints each sigma with its 95% bounds (about 18 CPU-hours).
 
 ## 4 Pins
 
@@ -147,6 +150,6 @@ The folders are listed below.
 | measure | Python measurements of the benches (INL, boxcar fit, droop, settling, mismatch) |
 | scripts | gm/ID and delay table builders, netlist writer, plots |
 | layout | gdstk script of the drawn core, with the kit's PCells |
-| signoff | sign-off configurations (the sampler, and the drawn core alone), the locked limits and the pending list |
+| signoff | sign-off configurations (the sampler, the drawn core alone, and the crossings outside CI), the locked limits and the pending list |
 | tests | pytest and Icarus tests, planted faults, test cases |
 | doc | design review findings and design notes |
