@@ -147,8 +147,8 @@ unless the entry names another run.
      - Gates cross about 60 mV below vhn (above vlp), both switches above 10% of the
        current for at most about 70 ps, neither below it for more than 30 ps, no overshoot
        past a rail by more than 50 mV.
-     - ramp bench prints y and z excursions; driver bench. Open: a first cut on a side branch
-       (driver bench by hand, schematic) crosses 58 to 76 mV below vhn but keeps both N-steer
+     - ramp bench prints y and z excursions; driver bench. Open: a first cut, not kept
+       (driver bench by hand, schematic), crosses 58 to 76 mV below vhn but keeps both N-steer
        switches on for 225 to 337 ps and overshoots vhn by 144 to 225 mV. Not on main.
    * - R20
      - A window's length carries four drivers' delay mismatch: gain_mismatch_sigma 0.17% at

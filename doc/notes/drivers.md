@@ -51,5 +51,5 @@ about 1 V above vlp, which adds about 0.5 ns of lag.
 
 Fix: not made yet, and main keeps the drivers of sections 1 to 5. The next cut clocks each
 driver only in the cycle in which its data changes, drives the output gates from the switch
-rails, and gives the P-steer replica a stage referred to vlp. The first cut is kept on the
-side branch steering-clock-first-cut.
+rails, and gives the P-steer replica a stage referred to vlp. The first cut's netlists were
+not kept, so this section is its only record.
