@@ -7,6 +7,10 @@
 .param tclk=1n trel=15n
 
 .include fixture.inc
+.include slots.inc
+
+* the sampler with slot sources through kit buffers
+XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold_sources
 
 * +0.5 V differential
 VDIFF vdiff 0 DC 0.5

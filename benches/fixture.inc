@@ -28,8 +28,7 @@ BSRCN srcn 0 V={vcm}-v(vdiff)/2
 RSRCP srcp inp 50
 RSRCN srcn inn 50
 
-* sampler with 1 pF loads
-XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold
+* 1 pF loads on the sampler's outputs; the deck places XDUT
 CLOADP outp 0 1p
 CLOADN outn 0 1p
 

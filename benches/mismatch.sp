@@ -7,6 +7,10 @@
 .param tclk=1n trel=15n
 
 .include fixture.inc
+.include slots.inc
+
+* the sampler with the sequencer's slot register on kit cells
+XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold_register
 
 * +0.4 V, then -0.4 V from the middle of the window that opens near 92.6 ns
 * The step's window and the one after it are left out, so each channel gets one

@@ -9,6 +9,9 @@
 
 .include fixture.inc
 
+* the sampler with the sequencer's transistor netlist
+XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold
+
 * ramp from -0.52 V to +0.52 V over 64 slots
 VDIFF vdiff 0 PWL(0 -0.52 {tstart} -0.52 {tstart+slots*10n} 0.52 {tstop} 0.52)
 

@@ -8,6 +8,10 @@
 
 .include fixture.inc
 
+* the sampler with the sequencer's transistor netlist, since the residue
+* follows the reset phases' timing at every corner
+XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold
+
 * +0.5 V, -0.5 V and +0.5 V, each step in the middle of a window
 * The steps are nine slots apart, so they fall in the windows of two different cells
 * and every cell sees a clean change of sign.

@@ -7,6 +7,10 @@
 .param tclk=1n trel=15n
 
 .include fixture.inc
+.include slots.inc
+
+* the sampler with slot sources through kit buffers
+XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold_sources
 
 * alternating +-0.5 V each window for ten slots, then +0.5 V
 VDIFF vdiff 0 PWL(0 0.5 41.6n 0.5 41.7n -0.5 51.6n -0.5 51.7n 0.5 61.6n 0.5 61.7n -0.5 71.6n -0.5 71.7n 0.5 81.6n 0.5 81.7n -0.5 91.6n -0.5 91.7n 0.5 101.6n 0.5 101.7n -0.5 111.6n -0.5 111.7n 0.5 121.6n 0.5 121.7n -0.5 131.6n -0.5 131.7n 0.5)

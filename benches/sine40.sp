@@ -7,6 +7,10 @@
 .param tclk=1n trel=15n
 
 .include fixture.inc
+.include slots.inc
+
+* the sampler with slot sources through kit buffers
+XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold_sources
 
 * +0.4 V and -0.4 V for five slots each, then a 0.4 V 40 MHz sine
 VDC vdc 0 PWL(0 0.4 100.5n 0.4 100.6n -0.4 150.5n -0.4 150.6n 0)

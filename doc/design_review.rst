@@ -158,7 +158,10 @@ unless the entry names another run.
        driver; the sequencer's ahead register holds the next slot state.
      - window bench (window-length deviation under mismatch). Open: the first cut reads 8.7 to
        16 ps against 5 ps and draws 12.77 mW at tt against 12 mW (runs by hand, schematic),
-       so main keeps today's drivers. In the pending list.
+       so main keeps today's drivers. In the pending list. Drawing only the four slot flops'
+       mismatch afresh moved a channel's gain deviation by up to 0.53% at tt (four samples, by
+       hand, extracted core), so the kit flops on the window path are a large part of today's
+       gain_mismatch_sigma (design note on integration).
    * - R21
      - The kit's 3 nm length spread makes each 160 um reset switch's released charge vary by
        0.6 to 0.95 fC, 0.04 to 0.08% of full scale in channel offset.
@@ -180,11 +183,15 @@ unless the entry names another run.
    * - R23
      - CI took 66 minutes and 446 CPU-minutes, and would not land on 2 cores.
      - serious
-     - Two-level mismatch transient, shorter droop, a tolerance study, kit-cell slot signals
-       once R20 holds.
+     - Two-level mismatch transient, shorter droop, a tolerance study, sequencer stand-ins on
+       kit cells in the shorter benches, with the slot flops kept under mismatch until R20
+       holds.
      - README run-time table. Partly done: the mismatch transient is 162 ns (was 220) and the
-       droop 117 ns (was 160). reltol 3e-4 and trtol 15 each move a channel's gain by more than
-       5% of its limit, so the tolerance stays (design note on integration). Open until R20.
+       droop 117 ns (was 160). reltol 3e-4, trtol 15 and a largest step of 100 or 200 ps each
+       move a channel's gain by more than 5% of its limit, so the tolerance stays. The
+       mismatch, sine40, droop and settle benches run stand-ins for the sequencer, checked
+       against it by the slots bench; a mismatch run at ss_cold takes 34% less CPU time (design
+       note on integration). Open until R20.
    * - R24
      - Both README commands failed on a fresh machine, and ramp-plot overwrote the committed
        plot.

@@ -259,3 +259,42 @@ def residue(table, start, slots, slot=10e-9, before=0.5e-9):
         raise MeasureError("no channel read out twice at one level")
     return {"residue_pct": 100 * worst / fit.FULL_SCALE, "residue_pairs": len(after_other),
             "step_error_pct": 100 * step / fit.FULL_SCALE, "tail_pct": 100 * float(max(drifts)) / fit.FULL_SCALE}
+
+
+# ------------------------------------------------------------------------------
+# Slot register stand-in against the sequencer
+# ------------------------------------------------------------------------------
+
+def slots(table, level=0.6):
+    """Edge times of the stand-in's outputs against the sequencer's, in ps.
+
+    Columns a0..a3 (slot), p0..p3 (rst_ph) and c0, c1 (chan) come from the
+    sequencer, b, q and d from the slot register stand-in, and e0..e3 from the
+    slot sources stand-in, which shares the register's phases. The slot figure
+    that moves windows is the spread of the slot edge differences about their
+    mean.
+    """
+    time = table["time"]
+
+    def differences(ours, theirs):
+        found = []
+        for rising in (True, False):
+            mine = timing.crossings(time, table[ours], level, rising)
+            other = timing.crossings(time, table[theirs], level, rising)
+            if len(mine) != len(other) or len(mine) == 0:
+                raise MeasureError(f"{theirs} has {len(other)} {'rising' if rising else 'falling'} edges where {ours} has {len(mine)}")
+            found.extend(other - mine)
+        return np.array(found)
+
+    slot = np.concatenate([differences(f"a{k}", f"b{k}") for k in range(4)])
+    sources = np.concatenate([differences(f"a{k}", f"e{k}") for k in range(4)])
+    phase = np.concatenate([differences(f"p{k}", f"q{k}") for k in range(4)])
+    chan = np.concatenate([differences(f"c{k}", f"d{k}") for k in range(2)])
+    shift = float(np.mean(slot))
+    return {
+        "slot_shift_ps": 1e12 * shift,
+        "slot_skew_ps": 1e12 * float(np.max(np.abs(slot - shift))),
+        "phase_ps": 1e12 * float(np.max(np.abs(phase))),
+        "chan_ps": 1e12 * float(np.max(np.abs(chan))),
+        "source_slot_ps": 1e12 * float(np.max(np.abs(sources))),
+    }

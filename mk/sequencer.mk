@@ -11,8 +11,9 @@ PDK_ROOT ?= /opt/pdk
 SEQUENCER_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 SEQUENCER_NETLIST := build/rtl/sequencer.sp
 SEQUENCER_RUN     := build/seq_reset
+SLOTS_RUN         := build/slots
 
-.PHONY: sequencer test-sequencer-rtl test-sequencer-spice
+.PHONY: sequencer test-sequencer-rtl test-sequencer-spice test-slots
 
 # gate netlist
 sequencer: $(SEQUENCER_NETLIST)
@@ -36,3 +37,15 @@ test-sequencer-spice: $(SEQUENCER_NETLIST) deps
 	$(BLOCK_SIM) seq_reset --out $(SEQUENCER_RUN) > $(SEQUENCER_RUN).log 2>&1; \
 		status=$$?; grep -E '^[a-z_]+ = |^seq_reset: ' $(SEQUENCER_RUN)/spec/seq_reset/tt/run.log; exit $$status
 	grep -q '^seq_bad_cycles = 0$$' $(SEQUENCER_RUN)/spec/seq_reset/tt/run.log
+
+# the benches' stand-ins against the sequencer: the slot register's edges within
+# 5 ps of their common shift, the slot sources' within 10 ps, reset phases and
+# channel index within 100 ps
+test-slots: $(SEQUENCER_NETLIST) deps
+	$(BLOCK_SIM) slots --out $(SLOTS_RUN) > $(SLOTS_RUN).log 2>&1 \
+		|| { tail -n 20 $(SLOTS_RUN).log; exit 1; }
+	cat $(SLOTS_RUN)/spec/slots/tt/post.log
+	awk '$$1 == "slot_skew_ps" { found++; if ($$3 > 5) bad = 1 } \
+	     $$1 == "source_slot_ps" { found++; if ($$3 > 10) bad = 1 } \
+	     $$1 == "phase_ps" || $$1 == "chan_ps" { found++; if ($$3 > 100) bad = 1 } \
+	     END { exit (found != 4 || bad) }' $(SLOTS_RUN)/spec/slots/tt/post.log

@@ -684,3 +684,50 @@ def test_command_bad_option(tmp_path):
         result = command("droop", path, option)
         assert result.returncode != 0
         assert result.stderr.startswith("error:")
+
+
+# ------------------------------------------------------------------------------
+# slot register stand-in
+# ------------------------------------------------------------------------------
+
+def slot_table(shifts, missing=None):
+    """Square waves of the sequencer's outputs and the stand-in's on a 10 ps grid, shifted by shifts[name] ticks."""
+    ticks = np.arange(19900)
+
+    def square(start, width, period, shift=0):
+        phase = np.mod(ticks - start - shift, period)
+        return np.where((ticks >= start + shift) & (phase < width), 1.2, 0.0)
+
+    table = {"time": ticks * 10e-12}
+    for k in range(4):
+        table[f"a{k}"] = square(4000 + 1000 * k, 1000, 4000)
+        table[f"b{k}"] = square(4000 + 1000 * k, 1000, 4000, shifts.get(f"b{k}", 0))
+        table[f"e{k}"] = square(4000 + 1000 * k, 1000, 4000, shifts.get(f"e{k}", 0))
+        table[f"p{k}"] = square(4000 + 1000 * k, 500, 4000)
+        table[f"q{k}"] = square(4000 + 1000 * k, 500, 4000, shifts.get(f"q{k}", 0))
+    for k in range(2):
+        table[f"c{k}"] = square(4000 + 1000 * k, 1000, 2000)
+        table[f"d{k}"] = square(4000 + 1000 * k, 1000, 2000, shifts.get(f"d{k}", 0))
+    if missing:
+        table[missing] = np.zeros_like(table["time"])
+    return table
+
+
+def test_slots_shift_and_skew():
+    shifts = {f"b{k}": 2 for k in range(4)}
+    shifts["b2"] = 3
+    shifts["q1"] = -5
+    shifts["d0"] = 3
+    shifts["e1"] = -4
+    figures = benches.slots(slot_table(shifts))
+    # 31 slot edges, the 8 of b2 late by 30 ps and the rest by 20 ps
+    assert figures["slot_shift_ps"] == pytest.approx(700 / 31, abs=0.1)
+    assert figures["slot_skew_ps"] == pytest.approx(30 - 700 / 31, abs=0.1)
+    assert figures["phase_ps"] == pytest.approx(50, abs=0.2)
+    assert figures["chan_ps"] == pytest.approx(30, abs=0.2)
+    assert figures["source_slot_ps"] == pytest.approx(40, abs=0.2)
+
+
+def test_slots_missing_edges():
+    with pytest.raises(MeasureError):
+        benches.slots(slot_table({}, missing="q3"))

@@ -40,6 +40,13 @@ def test_gate_level_reset_release():
     assert figures.get("release_events") == "7"
 
 
+def test_slot_register_stand_in():
+    status, output = run_make("test-slots")
+    assert status == 0, output[-4000:]
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
+    assert float(figures["slot_skew_ps"]) <= 5, output[-4000:]
+
+
 # netlist writer
 
 CELLS = """\

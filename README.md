@@ -122,6 +122,12 @@ Each bench run is one single-threaded ngspice. The table gives the CPU time of e
 the CI run named in section 2, taken from the start and end of each run folder while up to
 seven other runs shared the machine.
 
+The ramp and residue benches run the sequencer's transistor netlist at every corner. To
+save time, the mismatch bench keeps only the sequencer's four slot flops, whose mismatch
+moves the windows, and the sine40, droop and settle benches take the slot lines from sources
+through kit buffers (design note on integration). The slots block bench in `make test`
+holds both stand-ins to the sequencer's timing.
+
 <!-- begin run times: written by make results from the sign-off report -->
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|

@@ -138,9 +138,9 @@ stepping and 6 by the transient. The operating point of ff_hot sample 1 took 30 
 The droop bench at tt on the extracted core (capacitance only) read 0.141%, 0.145% and
 0.139% at vcm of 1.5, 1.45 and 1.55 V, against 0.069% on the schematic (runs by hand
 through `signoff sim` with a copy of the configuration that gives the core its layout). The
-drawn core is therefore not yet placed in the configuration, and the cause is still to be
-found. The likely path is coupling from the gate lines that run under the switch row to the
-held nodes of the holding cells.
+cause was coupling between the hold tracks of neighbouring cells, and a vss shield between
+every two hold tracks mended it (design note on the core layout). Every bench now
+simulates the extracted core.
 
 ## Drift of samples at one level
 
@@ -180,9 +180,69 @@ full scale in offset, 0.0075% in gain).
 | reltol 3e-4 | 2.2 | 0.0049% | 0.0167% | fails on gain |
 | reltol 1e-4, trtol 15 | about 2.4 | 0.0062% | 0.0125% | fails on both |
 | reltol 1e-3 (one nominal run at tt, old mismatch deck) | about half | 0.0019% | 0.0321% | fails on gain |
+| reltol 1e-4, largest step 100 ps | 16% fewer time points | 0.0058% | 0.0131% | fails on both |
+| reltol 1e-4, largest step 200 ps | 23% fewer time points | 0.0028% | 0.0111% | fails on gain |
 
 These runs were made before the supply-ramped operating point above, and samples whose
 operating point failed in either run of a pair were not compared (ss_cold sample 2 of the
 reference, and four samples of the trtol run), so the table rests on seven and four
-samples. The tolerance therefore stays at reltol 1e-4, and CI time is taken from shorter transients
-and from benches that feed the slot signals from kit cells instead.
+samples. The two rows on the largest step are later runs at tt only (four samples,
+extracted core, 23 December 2026), against the default largest step of 50 ps that the
+decks' 50 ps output step sets. The tolerance therefore stays at reltol 1e-4 and the largest
+step at 50 ps, and CI time is taken from shorter transients and from sequencer stand-ins
+(section below) instead.
+
+## Sequencer stand-ins in the benches
+
+Symptom: CI took 45 minutes and 317 CPU-minutes on 8 cores (review finding R23), and the
+mismatch bench alone took 172 CPU-minutes.
+
+Cause: the sequencer's 654 kit-cell transistors are 64% of the MOS devices of a
+whole-circuit run, and the run time follows the device count. With ideal sources in place
+of the whole sequencer, a mismatch run at tt took 88 CPU-seconds against 213 (two samples
+each, run side by side by hand through `signoff sim`, extracted core), so the sequencer took
+59% of the run.
+
+The slot flops cannot be left out of the mismatch bench. Drawing the four slot flops afresh,
+with every other device keeping its draw, moved a channel's gain deviation by up to 0.53% of
+gain and its offset deviation by at most 0.013% (four samples at tt, mismatch bench by hand,
+extracted core). Their clock-to-output mismatch is therefore a large part of
+gain_mismatch_sigma today, which is what review finding R20 removes from the window edges.
+
+Fix: the mismatch, sine40, droop and settle benches run the sampler with one of two
+stand-ins for the sequencer (benches/slots.inc), while the ramp and the residue bench keep
+the sequencer's transistor netlist at every corner. The mismatch bench keeps the four slot flops as the mapped netlist has them,
+with their clock pins, their loads and their own mismatch, and feeds their data and
+release from sources with the sequencer's timing (slot_register). The nominal benches
+(sine40, droop, settle) take the four alike slot lines from sources through kit
+buffers (slot_sources). In both, the reset phases come from the slot lines through the
+sequencer's own inverter and AND-OR gate, with the late copies and the release as sources,
+and the channel index comes from sources. The slots block bench runs the sequencer and both
+stand-ins from one clock at tt and compares every output edge, and `make test` holds the
+slot register's edges within 5 ps of their common shift, the slot sources' within 10 ps and
+the reset phases and channel index within 100 ps.
+
+The table compares the nominal figures of the slot sources stand-in (runs by hand through
+`signoff sim`) with those of the sequencer's netlist (CI run of 30d9422, 23 December 2026),
+both on the extracted core. A bench moves to a stand-in when no figure moves by more than 5%
+of its limit.
+
+| figure | corner | sequencer | slot sources | move | 5% of the limit |
+|---|---|---|---|---|---|
+| sine40 gain_err_db | ss_cold | -0.3214 dB | -0.3205 dB | 0.0008 dB | 0.025 dB |
+| droop_pct | tt | 0.0608% | 0.0605% | 0.0003% | 0.005% |
+| droop_pct | ss_cold | 0.0692% | 0.0667% | 0.0025% | 0.005% |
+| droop_pct, vcm 1.55 V | ss_cold | 0.0725% | 0.0703% | 0.0023% | 0.005% |
+| settle err_pct | tt | 0.0325% | 0.0326% | 0.0001% | 0.005% |
+| settle err_pct | ss_cold | 0.0311% | 0.0312% | 0.0001% | 0.005% |
+| residue_pct | tt | 0.0055% | 0.0055% | 0.0000% | 0.0005% |
+| residue_pct | ss_cold | 0.0038% | 0.0043% | 0.0006% | 0.0005% |
+
+The residue moves by more than 5% of its limit at ss_cold, so the residue bench keeps the
+sequencer's netlist.
+
+A first cut took the reset phases from sources too. At ss_cold its reset then began about
+0.3 ns earlier against the window's end than with the sequencer, inside the droop bench's
+last sample of the hold, and droop read 0.0598% against 0.0692% (by hand, extracted core).
+The reset phases therefore come from the slot lines through the sequencer's gates, so that
+their delay behind the slot edge follows the corner.
