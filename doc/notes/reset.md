@@ -1,0 +1,92 @@
+# Reset notes
+
+## 1 Reset path
+
+Each side of a cell is reset to vrst by one PMOS switch of 160 um by 0.45 um, drawn as eight
+20 um fingers, whose gate rb is driven between vss and vdd by the cell's reset driver. The
+switch conducts in the first half of the cell's reset slot (4.5 ns at 45% clock duty), and the
+held nodes then float at vrst until the window opens in the next slot. Each held node carries
+its 2 pF capacitor, about 95 fF of drawn wiring and the gate of its mux follower, so the reset
+time constant is set by the switch against nearly 3 pF, not 2 pF.
+
+The driver's output inverter turns the switches on through a 16 um NMOS and off through a
+4 um PMOS. The narrow pull-up makes the release a ramp instead of a step, which is harmless
+because the release is not a window edge. The table below gives the gate edges in the
+run-only pedestal testbench described in section 3 (one extracted core, four reset drivers,
+0.75 pF per held node for the follower gates, nominal devices).
+
+| Corner   | rb release, 0.3 to 1.5 V | rb mid-swing after rst_ph falls |
+|----------|--------------------------|---------------------------------|
+| tt       | 0.42 ns                  | 1.52 ns                         |
+| ss_cold  | 0.54 ns                  | 1.84 ns                         |
+| ss_hot   | 0.77 ns                  | 2.46 ns                         |
+
+The pull-up was 40 um before, with a release of 0.09 ns at tt and 0.15 ns at ss_hot, and
+rb's mid-swing 1.05 ns (tt) and 1.59 ns (ss_hot) after rst_ph fell.
+
+## 2 Reset residue at ss_hot
+
+Symptom: the held-node residue read 0.051% at ss_hot on the schematic against the 0.01%
+held, and 0.0018 to 0.0039% at the other three corners. On the extracted core the residue
+bench read 0.0203% at ss_hot (by hand through `signoff sim`, 23 December 2026).
+
+Cause: the reset does not settle. A copy of the residue bench that also saves the gates and
+rails shows that the difference cp - cn decays with a time constant of 0.48 ns at ss_hot, and
+that rb is fully low for only about 4.0 ns, because rst_ph lasts 3.7 ns there and the driver
+turns the switches on 0.9 ns after it rises. About 2e-4 of the previous sample (52 to 57 uV
+of a 277 mV held difference, about 62 uV at most) is left when the switches open, so a change of sign leaves
+about 110 uV, which is 0.02% when referred to the input. The reset_tau testbench gives 0.34 ns
+at ss_hot because its cell has no follower gate and no wiring on the held nodes. About
+0.85 pF more on each held node would account for the ratio of 0.48 to 0.34 ns.
+
+Fix: the reset driver's pull-up was cut from 40 um to 4 um. The lighter load on the driver's
+inner node turns the switches on about 0.25 ns earlier at ss_hot (pedestal testbench), and
+the slower release lets the switches go on settling the held nodes while they still conduct.
+The residue bench then read 0.0066% at ss_hot (extracted core, by hand through `signoff sim`).
+A wider switch was not tried, because it adds gate charge, driver power and released charge.
+
+At tt the residue bench then read 0.0069% (extracted core, by hand through `signoff sim`).
+Its worst pair is not the settling of the reset. It is the cell whose reset is released while
+the input step of the bench reaches the transconductor, about 52 uV against 4 to 10 uV in
+every other window. The likely path, not yet checked, is that the floating held node couples to y
+through its off N-steer switch between its release and its window. No run
+of the residue bench at tt on the extracted core was made with the 40 um pull-up, so it is
+not known whether the later release raised this pair.
+
+## 3 Offset from the released charge
+
+The kit's hv mismatch gives every instance a length spread of 3 nm that does not shrink
+with area, so a short, wide switch releases a channel charge that varies by W Cox Vov x 3 nm.
+The extracted core holds each finger as a device of its own with its own draw, so each reset
+switch varies as the sum of eight independent 20 um fingers, about a third of what one
+160 um instance gives in the schematic.
+
+The pedestal testbench was made for this study only and is not in the project. It runs the
+extracted core with the kit's mismatch on the reset switches alone, resets all four cells
+from a held difference of 0.5 V and reads cp - cn at 13.5 ns, about 6 ns after the release. Its figure is the
+held step of cell 0 less the mean of the four, times sqrt(4/3), over 16 fixed-seed samples
+at tt. It is not referred to the input.
+
+| Pull-up of the reset driver   | Release, 0.3 to 1.5 V | Step sigma | Common step |
+|-------------------------------|-----------------------|------------|-------------|
+| 40 um (before)                | 0.09 ns               | 46.4 uV    | 32.2 mV     |
+| 8 um                          | 0.22 ns               | 46.1 uV    | 32.1 mV     |
+| 4 um (kept)                   | 0.42 ns               | 44.8 uV    | 31.6 mV     |
+| 1 um, l = 1 um                | 3.6 ns                | 35.3 uV    | 17.0 mV     |
+| 40 um, schematic cell         | 0.09 ns               | 155 uV     | 55.8 mV     |
+
+The released charge is only a small part of the channel offset. With the kit's mismatch on
+the reset switches alone, the mismatch bench gives an offset sigma of 0.0099% and a gain sigma
+of 0.0044% at tt (6 of 16 samples, extracted core, 40 um pull-up), against 0.0745% and 0.155%
+with the mismatch on every device (16 samples, the same bench and corner). Note that an
+instance with mm_ok=0 takes no random number, so the draws of the reset switches in the first
+run are not those of the second. With the 4 um pull-up and the mismatch on every device, the
+mismatch bench gives 0.0743% and 0.159% at tt with the same 16 seeds and the same draws. The
+change moves each sample's offset by at most 0.011% and its gain by at most 0.030%, and
+neither sigma by more than 0.004%. The reset switches were therefore not made narrower. The
+1 um pull-up releases too slowly at ss_cold (rb mid-swing 7.6 ns after rst_ph falls) and was
+not kept.
+
+Every run with mismatch on the reset switches alone also shows channel 0 offset by -0.03%
+from the mean of the four, with little spread, and the run with every device drawn has the
+same mean. That offset is fixed, so it does not enter the sigma rows.
