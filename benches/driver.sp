@@ -98,8 +98,8 @@ XCW g vss cparasitic c=20f
 
 * reset loads
 .subckt load_r g vrst held vdd vss
-XM1 held g vrst vdd sg13_hv_pmos w=120u l=0.45u ng=8 as=37.5p ad=30p ps=168u pd=124u
-XM2 held g vrst vdd sg13_hv_pmos w=120u l=0.45u ng=8 as=37.5p ad=30p ps=168u pd=124u
+XM1 held g vrst vdd sg13_hv_pmos w=160u l=0.45u ng=8 as=60p ad=48p ps=130u pd=100u
+XM2 held g vrst vdd sg13_hv_pmos w=160u l=0.45u ng=8 as=60p ad=48p ps=130u pd=100u
 XCW g vss cparasitic c=30f
 .ends load_r
 
