@@ -4,13 +4,13 @@
 
 * Under mismatch the window edges follow the four slot flops, so the mismatch
 * bench keeps them as the mapped sequencer has them: the same kit cell, clock
-* pin, load and mismatch draw (slot_register). The ring, synchronizer and channel
-* flops only set their data inputs half a slot ahead, and are replaced by sources
+* pin, load and mismatch draw (slot_register). The ring and synchronizer flops
+* only set their data inputs half a slot ahead, and are replaced by sources
 * with the sequencer's timing. Without mismatch the four slot lines are alike,
 * and the nominal benches take them from sources through kit buffers
 * (slot_sources). In both, the reset phases come from the slot lines through
-* the sequencer's own gates, and the channel index from sources through kit
-* buffers. The ramp and the residue bench keep the whole sequencer, and the
+* the sequencer's own gates, and the channel index from its own two flops, so
+* that both follow the corner as the slot edges do. The ramp and the residue bench keep the whole sequencer, and the
 * slots block bench compares each stand-in with it.
 
 .param tsync  = {tclk + 10n*ceil((trel - tclk)/10n)}
@@ -18,12 +18,11 @@
 .param tfirst = {trun + 10n}
 .param tq     = 0.45n
 .param tlate  = 0.40n
-.param tchan  = 0.39n
 .param tup    = 0.53n
 .param tdown  = 0.484n
 .param tr     = 0.05n
 
-.subckt phases vddl vss slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1
+.subckt phases vddl vss clk run slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1
 
 * late copies of the slot lines and the release, as the falling-edge flops
 * give them
@@ -43,11 +42,13 @@ XR1   rst_ph1 late1 slotb1 settled vddl vss sg13g2_o21ai_1
 XR2   rst_ph2 late2 slotb2 settled vddl vss sg13g2_o21ai_1
 XR3   rst_ph3 late3 slotb3 settled vddl vss sg13g2_o21ai_1
 
-* channel index, 2 in reset and then 3 0 1 2 from the first slot on
-VC0   index0 vss PULSE(0 {vddl} {tfirst+tchan} {tr} {tr} {10n-tr} 20n)
-VC1   index1 vss PULSE({vddl} 0 {tfirst+10n+tchan} {tr} {tr} {20n-tr} 40n)
-XC0   chan0 index0 vddl vss sg13g2_buf_1
-XC1   chan1 index1 vddl vss sg13g2_buf_1
+* channel index flops, as the mapped netlist has them, 2 in reset and then
+* 3 0 1 2 from the first slot on
+VC0   index0 vss PULSE({vddl} 0 {tfirst+tq} {tr} {tr} {10n-tr} 20n)
+VC1   index1 vss PULSE(0 {vddl} {tfirst+tq} {tr} {tr} {20n-tr} 40n)
+XC0   chan0 clk index0 run vddl vss sg13g2_dfrbpq_1
+XC1   chanb clk index1 run vddl vss sg13g2_dfrbpq_1
+XC2   chan1 chanb vddl vss sg13g2_inv_1
 
 .ends phases
 
@@ -66,9 +67,9 @@ XS1   slot1 open1 clk next1 run  vss vss vddl vddl vss sg13g2_sdfbbp_1
 XS2   slot2 open2 clk next2 run  vss vss vddl vddl vss sg13g2_sdfbbp_1
 XS3   slot3 open3 clk next3 run  vss vss vddl vddl vss sg13g2_sdfbbp_1
 
-* the other loads of the mapped sequencer on clk: five inverters and seven flops
-* (the late flops' data pins on the slot lines, 1.4 fF each in the kit's
-* Liberty, are left out)
+* the other loads of the mapped sequencer on clk: five inverters and the five
+* synchronizer and ring flops (the late flops' data pins on the slot lines,
+* 1.4 fF each in the kit's Liberty, are left out)
 XK0   k0  clk vddl vss sg13g2_inv_1
 XK1   k1  clk vddl vss sg13g2_inv_1
 XK2   k2  clk vddl vss sg13g2_inv_1
@@ -79,14 +80,15 @@ XK6   k6  clk vddl vss sg13g2_inv_1
 XK7   k7  clk vddl vss sg13g2_inv_1
 XK8   k8  clk vddl vss sg13g2_inv_1
 XK9   k9  clk vddl vss sg13g2_inv_1
-XK10  k10 clk vddl vss sg13g2_inv_1
-XK11  k11 clk vddl vss sg13g2_inv_1
 
-XPH   vddl vss slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 phases
+XPH   vddl vss clk run slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 phases
 
 .ends slot_register
 
 .subckt slot_sources vddl vss clk slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1
+
+* release, as the synchronizer gives it
+VRUN  run   vss PWL(0 0 {trun+tq} 0 {trun+tq+tr} {vddl})
 
 * slot lines, slot 0 from reset to the first slot
 VS0   line0 vss PULSE({vddl} 0 {tfirst+tdown} {tr} {tr} {30n+tup-tdown-tr} 40n)
@@ -98,7 +100,7 @@ XS1   slot1 line1 vddl vss sg13g2_buf_1
 XS2   slot2 line2 vddl vss sg13g2_buf_1
 XS3   slot3 line3 vddl vss sg13g2_buf_1
 
-XPH   vddl vss slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 phases
+XPH   vddl vss clk run slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1 phases
 
 .ends slot_sources
 

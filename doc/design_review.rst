@@ -168,7 +168,11 @@ unless the entry names another run.
      - serious
      - Reset switches sized for the time the slot gives; offset and gain sigma broken down by
        device group.
-     - offset_sigma. Open: not resized, breakdown not run. In the pending list.
+     - offset_sigma, met at 0.071 to 0.095% on the extracted core (CI run of 30d9422). The
+       extracted core draws each 20 um finger on its own, and the reset switches alone give
+       0.0099% at tt (6 of 16 samples, by hand). The release was slowed by a 4 um pull-up and
+       the width kept (design note on the reset). Open: the breakdown of the other device
+       groups is not run. In the pending list.
    * - R22
      - Benches kept the window after an input step, so reset_residue measured the front end's
        step settling, and the mismatch fits shifted channel 0's mean gain deviation.
@@ -176,8 +180,10 @@ unless the entry names another run.
      - reset_residue read on the held nodes just before each window, every cell at every sign
        change; step error and drift printed as their own figures; one window left out after
        every level change in the mismatch bench.
-     - residue and mismatch benches with known-answer tests. Done. The held-node residue reads
-       0.0018 to 0.0039% at tt, ss_cold and ff_hot and 0.051% at ss_hot (open); the first
+     - residue and mismatch benches with known-answer tests. Done. The held-node residue read
+       0.0018 to 0.0039% at tt, ss_cold and ff_hot and 0.051% at ss_hot on the schematic; on
+       the extracted core with the slower reset release it reads 0.0060 to 0.0083% at the
+       four corners (by hand, design note on the reset); the first
        window after a full-scale step is 0.16 to 0.25% off and the drift after it 0.07 to
        0.12% (residue bench by hand, four corners, schematic). The drift's source is not found.
    * - R23

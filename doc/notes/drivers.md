@@ -53,3 +53,52 @@ Fix: not made yet, and main keeps the drivers of sections 1 to 5. The next cut c
 driver only in the cycle in which its data changes, drives the output gates from the switch
 rails, and gives the P-steer replica a stage referred to vlp. The first cut's netlists were
 not kept, so this section is its only record.
+
+## 7 Steering from one clock edge, second cut
+
+Symptom: the second cut kept the whole sampler working at tt (no bad sample, INL 0.090%,
+ramp by hand, extracted core) and cut gain_mismatch_sigma to 0.087% at tt (8 of 16
+mismatch samples, by hand, extracted core; the run stopped there), but it drew 11.48 mW at
+tt against 11.2 mW, and its handovers, crossings and driver current missed, as the table
+gives. It is not on main, which keeps the drivers of sections 1 to 5.
+
+In that cut one pulse, `ckp`, made by a clock shifter from each rising edge of clk (0.41 ns
+after clk and about 1.9 ns wide at tt), sets every window edge. Each N-steer driver shifts
+`ahead[k+1]` into the vdd domain and passes it, with the next cell's shifted bit, to a latch
+with one clocked device, so a driver switches in only two cycles of four. A predriver on the
+switch rail drives the output stage, and the P-steer driver of the same cell takes the
+N-steer driver's shifted bits. While `run` is low, cell 3's latches are held on and the
+others off. The figures below come from the driver and window benches by hand on the
+schematic.
+
+| figure | tt | ss_cold | ss_hot | ff_hot | aim |
+|---|---|---|---|---|---|
+| N-steer, both switches above 10% | 224 ps | 205 ps | 305 ps | 262 ps | about 70 ps |
+| P-steer, both switches above 10% | 839 ps | 946 ps | 1051 ps | 793 ps | about 70 ps |
+| N-steer crossing below vhn | 26 mV | 24 mV | 31 mV | 31 mV | about 60 mV |
+| P-steer crossing above vlp | 14 mV | 13 mV | 14 mV | 15 mV | about 60 mV |
+| P-steer crossing after N-steer | 648 ps | 785 ps | 932 ps | 587 ps | within 20 ps |
+| largest overshoot past a rail | 212 mV | 214 mV | 182 mV | 196 mV | 50 mV |
+| vdd current, steering drivers and clock | 335 uA | 299 uA | 305 uA | 391 uA | 269 uA at tt |
+| window length sigma, N-steer, 16 samples | 4.1 to 5.3 ps | not run | not run | not run | 5 ps |
+| window length sigma, P-steer, 16 samples | 9.0 to 15.0 ps | not run | not run | not run | 5 ps |
+
+Moving `ahead` by 1.5 ns either way moved no window edge by more than 0.33 ps at tt.
+
+Cause: the latch turns a cell off by flipping, so the turn-off edge waits for the flip
+(about 0.2 ns at tt) and then for the predriver's fight with the turn-on device of the same
+node, and the lag is set by the latch, not by the replica. The P-steer replica and output
+stage pull to vlp through an NMOS with about 0.3 V of drive. The predriver's fast edge
+reaches the switch gate through the output devices' gate-drain overlap. The clock pulse with
+its shifter draws 106 to 145 uA.
+
+Fix: not made. Three sizings were run at tt (a 4 um replica with a 1 um latch, a 20 um
+replica with a 2 um latch, then the levels decoupling on the rails with slower predriver
+edges and a 40 um P-steer replica), giving both-on times of 1610, 536 and 224 ps (N-steer)
+and 1873, 1295 and 839 ps (P-steer). The vdd current was 409 uA with two pulse lines and a
+data shifter in every driver, 278 uA with one pulse line and one shifter per cell, and
+335 uA in the last sizing. The next cut drives both latch
+sides from the pulse, so that turn-off no longer waits for a flip, turns the P-steer gate on
+with more drive than an NMOS to vlp, and limits the overlap kick. The slot flops on today's
+window path are a large part of gain_mismatch_sigma (design note on integration), which is
+why this cut's 0.087% at tt is worth the next one.

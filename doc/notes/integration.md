@@ -217,7 +217,7 @@ release from sources with the sequencer's timing (slot_register). The nominal be
 (sine40, droop, settle) take the four alike slot lines from sources through kit
 buffers (slot_sources). In both, the reset phases come from the slot lines through the
 sequencer's own inverter and AND-OR gate, with the late copies and the release as sources,
-and the channel index comes from sources. The slots block bench runs the sequencer and both
+and the channel index comes from the sequencer's two channel flops, whose data are sources. The slots block bench runs the sequencer and both
 stand-ins from one clock at tt and compares every output edge, and `make test` holds the
 slot register's edges within 5 ps of their common shift, the slot sources' within 10 ps and
 the reset phases and channel index within 100 ps.
@@ -246,3 +246,9 @@ A first cut took the reset phases from sources too. At ss_cold its reset then be
 last sample of the hold, and droop read 0.0598% against 0.0692% (by hand, extracted core).
 The reset phases therefore come from the slot lines through the sequencer's gates, so that
 their delay behind the slot edge follows the corner.
+
+The same first cut also took the channel index from sources with the delays of tt. At ss_hot
+the read-out 8 ns after select then fell on the edge of chan, which the sequencer's slower
+flops place later at that corner, and 15 of 16 mismatch samples lost a channel's sample
+(mismatch bench by hand, extracted core). The channel index therefore comes from the
+sequencer's own flops.
