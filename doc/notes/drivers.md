@@ -30,7 +30,7 @@ The overlap is a difference of two delays through hv devices, so it scales with 
 
 ## 5 Supply current
 
-The sixteen drivers draw 526 uA from vdd at tt, against 150 uA in the power budget. The reset drivers take 188 uA, mostly to charge the 0.6 pF of reset switch gates through 3.3 V, the P-steer drivers 166 uA, the N-steer drivers 103 uA and the select drivers 69 uA (driver bench, schematic, after the reset driver's pull-up became 4 um; it was 211 uA before). The extra 1.2 mW is not yet taken from elsewhere in the budget.
+The sixteen drivers draw 526 uA from vdd at tt, against 150 uA in the power budget. The reset drivers take 188 uA, mostly to charge the 0.5 pF of reset switch gates through 3.3 V, the P-steer drivers 166 uA, the N-steer drivers 103 uA and the select drivers 69 uA (driver bench, schematic, after the reset driver's pull-up became 4 um; it was 211 uA before). The extra 1.2 mW is not yet taken from elsewhere in the budget.
 
 ## 6 Steering from one clock edge, first cut
 
