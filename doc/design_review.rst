@@ -168,7 +168,8 @@ unless the entry names another run.
      - serious
      - Reset switches sized for the time the slot gives; offset and gain sigma broken down by
        device group.
-     - offset_sigma, met at 0.071 to 0.095% on the extracted core (CI run of 30d9422). The
+     - offset_sigma, met at 0.071 to 0.095% on the extracted core (CI run of 30d9422), and
+       then 0.132% at ss_cold in the CI run of f1cff7c (cause not found, in the pending list). The
        extracted core draws each 20 um finger on its own, and the reset switches alone give
        0.0099% at tt (6 of 16 samples, by hand). The release was slowed by a 4 um pull-up and
        the width kept (design note on the reset). Open: the breakdown of the other device
@@ -197,7 +198,8 @@ unless the entry names another run.
        move a channel's gain by more than 5% of its limit, so the tolerance stays. The
        mismatch, sine40, droop and settle benches run stand-ins for the sequencer, checked
        against it by the slots bench; a mismatch run at ss_cold takes 34% less CPU time (design
-       note on integration). Open until R20.
+       note on integration). The CI run of f1cff7c took 56 minutes and 327 CPU-minutes, with
+       two other runs on the machine. Open until R20.
    * - R24
      - Both README commands failed on a fresh machine, and ramp-plot overwrote the committed
        plot.
