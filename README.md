@@ -64,7 +64,7 @@ The table gives each row's figure at tt and its worst over the corners and sampl
 | held_cm_vcm | at most 200 | 109.65 | 139.5 | mV | ff_hot vcm=1.55 | met on the schematic | held common mode at the ends of the input common-mode range, full-scale input |
 <!-- end results: written by make results from the sign-off report -->
 
-The transfer and INL of the ramp at tt (schematic) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the CI run named in the table. `make ramp-plot` makes the same plot from a fresh run, in `build/ramp_tt.png`.
+The transfer and INL of the ramp at tt (extracted core) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the CI run named in the table. `make ramp-plot` makes the same plot from a fresh run, in `build/ramp_tt.png`.
 
 ![ramp at tt](doc/ramp_tt.png)
 
