@@ -169,7 +169,8 @@ unless the entry names another run.
      - Reset switches sized for the time the slot gives; offset and gain sigma broken down by
        device group.
      - offset_sigma, met at 0.071 to 0.095% on the extracted core (CI run of 30d9422), and
-       then 0.132% at ss_cold in the CI run of f1cff7c (cause not found, in the pending list). The
+       then 0.132% at ss_cold in the CI run of f1cff7c, also with the old reset driver (by hand);
+       the cause is not found and the row is in the pending list. The
        extracted core draws each 20 um finger on its own, and the reset switches alone give
        0.0099% at tt (6 of 16 samples, by hand). The release was slowed by a 4 um pull-up and
        the width kept (design note on the reset). Open: the breakdown of the other device
