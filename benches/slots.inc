@@ -16,6 +16,9 @@
 .param tsync  = {tclk + 10n*ceil((trel - tclk)/10n)}
 .param trun   = {tsync + 10n}
 .param tfirst = {trun + 10n}
+* delays behind the clock source edge: tlate, tup and tdown match the mapped
+* sequencer's edges at tt in the slots bench, and tq, where data and release
+* change, only has to lie well inside the slot
 .param tq     = 0.45n
 .param tlate  = 0.40n
 .param tup    = 0.53n

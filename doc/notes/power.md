@@ -2,7 +2,7 @@
 
 ## 1 Currents at tt
 
-The sampler draws 11.19 mW at tt in the ramp bench (CI run of af41761, schematic). The
+The sampler draws 10.97 mW at tt in the ramp bench (CI run of f1cff7c, extracted core). The
 block benches at tt give each block's share, listed below from the tt column of
 `make crossings` (schematic, 23 December 2026), except the reset drivers, which are from the
 driver bench of `make test-drivers` after the reset driver got its 4 um pull-up and the
@@ -23,10 +23,9 @@ levels with the drivers' mean rail loads.
 | sequencer                                    | vddl   | 51.9 uA   | 50 uA  |
 
 Before the reset driver's change the vdd currents added up to 3.34 mA, 11.04 mW at 3.3 V,
-and the vddl currents to 0.07 mW, against the ramp's 11.19 mW; the remaining 0.08 mW was the
-difference between the benches' ideal slot signals and loads and the whole circuit's. The
-change takes 23 uA from the reset drivers, and the ramp at tt read 10.97 mW after it (by hand,
-extracted core).
+and the vddl currents to 0.07 mW, against the ramp's 11.19 mW in the CI run of af41761; the
+remaining 0.08 mW was the difference between the benches' ideal slot signals and loads and the
+whole circuit's. The change takes 23 uA from the reset drivers.
 
 ## 2 Drivers against the plan
 

@@ -6,23 +6,23 @@ Each side of a cell is reset to vrst by one PMOS switch of 160 um by 0.45 um, dr
 20 um fingers, whose gate rb is driven between vss and vdd by the cell's reset driver. The
 switch conducts in the first half of the cell's reset slot (4.5 ns at 45% clock duty), and the
 held nodes then float at vrst until the window opens in the next slot. Each held node carries
-its 2 pF capacitor, about 95 fF of drawn wiring and the gate of its mux follower, so the reset
-time constant is set by the switch against nearly 3 pF, not 2 pF.
+its 2 pF capacitor, about 95 fF of drawn wiring and the gate of its mux follower, so its reset
+time constant is longer than that of the bare cell in the reset_tau bench (section 2).
 
 The driver's output inverter turns the switches on through a 16 um NMOS and off through a
 4 um PMOS. The narrow pull-up makes the release a ramp instead of a step, which is harmless
-because the release is not a window edge. The table below gives the gate edges in the
-run-only pedestal testbench described in section 3 (one extracted core, four reset drivers,
-0.75 pF per held node for the follower gates, nominal devices).
+because the release is not a window edge. The table below gives the delay from the fall of
+rst_ph to rb at mid-swing in the driver bench (schematic, 160 um reset switches as the load,
+run by hand through `signoff sim`, 23 December 2026).
 
-| Corner   | rb release, 0.3 to 1.5 V | rb mid-swing after rst_ph falls |
-|----------|--------------------------|---------------------------------|
-| tt       | 0.42 ns                  | 1.52 ns                         |
-| ss_cold  | 0.54 ns                  | 1.84 ns                         |
-| ss_hot   | 0.77 ns                  | 2.46 ns                         |
+| Corner   | rb mid-swing after rst_ph falls |
+|----------|---------------------------------|
+| tt       | 1.73 ns                         |
+| ss_cold  | 2.05 ns                         |
+| ss_hot   | 2.77 ns                         |
 
-The pull-up was 40 um before, with a release of 0.09 ns at tt and 0.15 ns at ss_hot, and
-rb's mid-swing 1.05 ns (tt) and 1.59 ns (ss_hot) after rst_ph fell.
+With the 40 um pull-up the release took 0.09 ns at tt (0.3 to 1.5 V on rb, in the pedestal
+testbench of section 3), and 0.42 ns with 4 um.
 
 ## 2 Reset residue at ss_hot
 
