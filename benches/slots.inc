@@ -27,7 +27,10 @@
 
 .subckt phases vddl vss clk run slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1
 
-* late copies of the slot lines and the release, as the falling-edge flops
+* release, as the synchronizer gives it
+VRUN  run   vss PWL(0 0 {trun+tq} 0 {trun+tq+tr} {vddl})
+
+* late copies of the slot lines and their release, as the falling-edge flops
 * give them
 VSET  settled vss PWL(0 0 {trun+duty*10n+tlate} 0 {trun+duty*10n+tlate+tr} {vddl})
 VL0   late0 vss PULSE(0 {vddl} {trun+duty*10n+tlate} {tr} {tr} {10n-tr} 40n)
@@ -57,8 +60,7 @@ XC2   chan1 chanb vddl vss sg13g2_inv_1
 
 .subckt slot_register vddl vss clk slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1
 
-* ring state and release, as the synchronizer and ring flops give them
-VRUN  run   vss PWL(0 0 {trun+tq} 0 {trun+tq+tr} {vddl})
+* ring state, as the ring flops give it
 VD0   next0 vss PULSE(0 {vddl} {tfirst+20n+tq} {tr} {tr} {10n-tr} 40n)
 VD1   next1 vss PULSE({vddl} 0 {tfirst+tq} {tr} {tr} {30n-tr} 40n)
 VD2   next2 vss PULSE(0 {vddl} {tfirst+tq} {tr} {tr} {10n-tr} 40n)
@@ -89,9 +91,6 @@ XPH   vddl vss clk run slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 c
 .ends slot_register
 
 .subckt slot_sources vddl vss clk slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1
-
-* release, as the synchronizer gives it
-VRUN  run   vss PWL(0 0 {trun+tq} 0 {trun+tq+tr} {vddl})
 
 * slot lines, slot 0 from reset to the first slot
 VS0   line0 vss PULSE({vddl} 0 {tfirst+tdown} {tr} {tr} {30n+tup-tdown-tr} 40n)

@@ -182,12 +182,13 @@ full scale in offset, 0.0075% in gain).
 | reltol 1e-3 (one nominal run at tt, old mismatch deck) | about half | 0.0019% | 0.0321% | fails on gain |
 | reltol 1e-4, largest step 100 ps | 16% fewer time points | 0.0058% | 0.0131% | fails on both |
 | reltol 1e-4, largest step 200 ps | 23% fewer time points | 0.0028% | 0.0111% | fails on gain |
+| reltol 1e-4, trapezoidal integration (one sample at tt) | 22% less | 0.0019% | 0.0120% | fails on gain |
 
 These runs were made before the supply-ramped operating point above, and samples whose
 operating point failed in either run of a pair were not compared (ss_cold sample 2 of the
 reference, and four samples of the trtol run), so the table rests on seven and four
-samples. The two rows on the largest step are later runs at tt only (four samples,
-extracted core, 23 December 2026), against the default largest step of 50 ps that the
+samples. The two rows on the largest step and the row on trapezoidal integration are later
+runs at tt only (four samples and one, extracted core, 23 December 2026), against the default largest step of 50 ps that the
 decks' 50 ps output step sets. The tolerance therefore stays at reltol 1e-4 and the largest
 step at 50 ps, and CI time is taken from shorter transients and from sequencer stand-ins
 (section below) instead.
