@@ -212,20 +212,22 @@ gain_mismatch_sigma today, which is what review finding R20 removes from the win
 
 Fix: the mismatch, sine40, droop and settle benches run the sampler with one of two
 stand-ins for the sequencer (benches/slots.inc), while the ramp and the residue bench keep
-the sequencer's transistor netlist at every corner. The mismatch bench keeps the four slot flops as the mapped netlist has them,
-with their clock pins, their loads and their own mismatch, and feeds their data and
-release from sources with the sequencer's timing (slot_register). The nominal benches
-(sine40, droop, settle) take the four alike slot lines from sources through kit
-buffers (slot_sources). In both, the reset phases come from the slot lines through the
-sequencer's own inverter and AND-OR gate, with the late copies and the release as sources,
-and the channel index comes from the sequencer's two channel flops, whose data are sources. The slots block bench runs the sequencer and both
-stand-ins from one clock at tt and compares every output edge, and `make test` holds the
-slot register's edges within 5 ps of their common shift, the slot sources' within 10 ps and
-the reset phases and channel index within 100 ps.
+the sequencer's transistor netlist at every corner. The mismatch bench keeps the four slot
+flops as the mapped netlist has them, with their clock pins, their loads and their own
+mismatch, and feeds their data and release from sources with the sequencer's timing
+(slot_register). The nominal benches (sine40, droop, settle) take the four alike slot lines
+from sources through kit buffers (slot_sources). In both, the reset phases come from the
+slot lines through the sequencer's own inverter and AND-OR gate, with the late copies and
+the release as sources, and the channel index comes from the sequencer's two channel flops,
+whose data are sources. The slots block bench runs the sequencer and both stand-ins from
+one clock at tt and compares every output edge, and `make test` holds the slot register's
+edges within 5 ps of their common shift, the slot sources' within 10 ps and the reset phases
+and channel index within 100 ps.
 
 The table compares the nominal figures of the slot sources stand-in (runs by hand through
-`signoff sim`) with those of the sequencer's netlist (CI run of 30d9422, 23 December 2026),
-both on the extracted core. A bench moves to a stand-in when no figure moves by more than 5%
+`signoff sim`, while its channel index still came from sources) with those of the
+sequencer's netlist (CI run of 30d9422, 23 December 2026), both on the extracted core and
+both with the reset driver's 40 um pull-up. A bench moves to a stand-in when no figure moves by more than 5%
 of its limit.
 
 | figure | corner | sequencer | slot sources | move | 5% of the limit |
@@ -253,3 +255,11 @@ the read-out 8 ns after select then fell on the edge of chan, which the sequence
 flops place later at that corner, and 15 of 16 mismatch samples lost a channel's sample
 (mismatch bench by hand, extracted core). The channel index therefore comes from the
 sequencer's own flops.
+
+Open: with the slot register stand-in, offset_sigma reads 0.132% at ss_cold (CI run of
+f1cff7c), against 0.073% with the sequencer's netlist in the CI run of 30d9422. The same
+seeds with the old reset driver give 0.131% (by hand), and one sample's offset deviation
+reads -0.53%. The stand-in's slot flops take other draws than the sequencer's, so part of
+the move may be those draws, and whether the stand-in itself moves the offset at ss_cold is
+not yet known. A run of both netlists at ss_cold with the kit cells' mismatch switched off
+would tell the two apart.
