@@ -34,7 +34,7 @@ the other blocks' schematics with estimated wire loads, and none comes from the 
 names.
 
 <!-- begin results: written by make results from the sign-off report -->
-The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit f1cff7c on 2026-12-23.
+The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit aae681f on 2026-12-24.
 
 | row | limit | typical | worst | unit | where worst | status | what it is |
 |---|---|---|---|---|---|---|---|
@@ -131,17 +131,17 @@ holds both stand-ins to the sequencer's timing.
 <!-- begin run times: written by make results from the sign-off report -->
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| droop | 12 | 1.6 | 19.3 |
-| mismatch | 64 | 2.5 | 159.6 |
-| ramp | 4 | 18.3 | 73.3 |
-| residue | 4 | 8.4 | 33.5 |
-| settle | 4 | 3.7 | 14.8 |
-| sine40 | 4 | 6.5 | 25.9 |
-| stability | 4 | 0.2 | 0.7 |
+| droop | 12 | 1.1 | 12.9 |
+| mismatch | 64 | 2.2 | 141.8 |
+| ramp | 4 | 17.0 | 68.2 |
+| residue | 4 | 6.1 | 24.2 |
+| settle | 4 | 2.7 | 10.8 |
+| sine40 | 4 | 5.2 | 20.9 |
+| stability | 4 | 0.2 | 0.6 |
 | startup | 8 | 0.0 | 0.2 |
-| all benches | | | 327 |
+| all benches | | | 280 |
 
-The whole CI run took 56 minutes of wall time on 8 cores. On 2 cores its benches alone would take about 164 minutes, so the run would take about 178 minutes there.
+The whole CI run took 47 minutes of wall time on 8 cores. On 2 cores its benches alone would take about 140 minutes, so the run would take about 152 minutes there.
 <!-- end run times: written by make results from the sign-off report -->
 
 ## 6 Repository
