@@ -17,18 +17,22 @@
 .param trun   = {tsync + 10n}
 .param tfirst = {trun + 10n}
 * delays behind the clock source edge: tlate, tup and tdown match the mapped
-* sequencer's edges at tt in the slots bench, and tq, where data and release
-* change, only has to lie well inside the slot
-.param tq     = 0.45n
-.param tlate  = 0.40n
-.param tup    = 0.53n
-.param tdown  = 0.484n
-.param tr     = 0.05n
+* sequencer's edges at tt in the slots bench, and tq, where data change, only
+* has to lie well inside the slot
+* The release must come well after the slot flops have taken the clock edge. At
+* 0.45 ns it fell inside their recovery time at ss_cold, slot 0 took its data
+* there, and no cell integrated for the whole slot after reset.
+.param tq       = 0.45n
+.param trelease = 2n
+.param tlate    = 0.40n
+.param tup      = 0.53n
+.param tdown    = 0.484n
+.param tr       = 0.05n
 
 .subckt phases vddl vss clk run slot0 slot1 slot2 slot3 rst_ph0 rst_ph1 rst_ph2 rst_ph3 chan0 chan1
 
-* release, as the synchronizer gives it
-VRUN  run   vss PWL(0 0 {trun+tq} 0 {trun+tq+tr} {vddl})
+* release, in the slot where the synchronizer gives it
+VRUN  run   vss PWL(0 0 {trun+trelease} 0 {trun+trelease+tr} {vddl})
 
 * late copies of the slot lines and their release, as the falling-edge flops
 * give them

@@ -335,9 +335,12 @@ def main(target):
     # Every source stub crosses every full-length gate line, and every gate stub runs to
     # the last gate line and no further, so each gate couples equally to y and z. A gate's
     # kick into y or z at the window's edges is part of the charge that a cell holds.
-    gates = {f"{kind}{k}": -2.5 - 4 * i - k for i, kind in enumerate(("in", "ip", "rb")) for k in range(4)}
-    shields = (max(gates.values()) + 1.0, min(gates.values()) - 1.0)
-    level = {name: shields[1] - 1.0 - index for index, name in enumerate(("vrst", "y1", "y2", "z1", "z2"))}
+    # A vss shield lies between every two gate lines. Without them each gate took 11 fF
+    # from its neighbours, and the one handover between gates that were not neighbours
+    # (cell 3 to cell 0) came 11 ps early at ss_cold.
+    gates = {f"{kind}{k}": -2.5 - 2 * (4 * i + k) for i, kind in enumerate(("in", "ip", "rb")) for k in range(4)}
+    shields = [max(gates.values()) + 1.0 - 2 * index for index in range(len(gates) + 1)]
+    level = {name: shields[-1] - 1.0 - index for index, name in enumerate(("vrst", "y1", "y2", "z1", "z2"))}
 
     def hline(y, x0, x1, name=None, width=0.5):
         rect(core, "m3", x0 - 0.25, base + y - width / 2, x1 + 0.25, base + y + width / 2)
@@ -363,10 +366,9 @@ def main(target):
         hline(y, 0.5, columns * pitch - 0.5, name, width=0.4)
     for y in shields:
         hline(y, row_left + 0.25, row_right - 0.25, width=0.4)
-        for x0 in (row_left, row_right - 2.0):
-            stack(core, x0, base + y - 1.0, x0 + 2.0, base + y + 1.0, "m5")
     for x0 in (row_left, row_right - 2.0):
-        rect(core, "m5", x0, base + shields[1] - 1.0, x0 + 2.0, bottom)
+        stack(core, x0, base + shields[-1] - 1.0, x0 + 2.0, base + shields[0] + 1.0, "m5")
+        rect(core, "m5", x0, base + shields[-1] - 1.0, x0 + 2.0, bottom)
 
     hline(level["vrst"], stubs["reset"][1], (columns - 1) * pitch + stubs["reset"][1], "vrst")
     for name, role, first in (("yp", "nsteer", 0), ("yn", "nsteer", 4), ("zp", "psteer", 0), ("zn", "psteer", 4)):

@@ -41,6 +41,9 @@ test-sequencer-spice: $(SEQUENCER_NETLIST) deps
 # the benches' stand-ins against the sequencer: the slot register's edges within
 # 5 ps of their common shift, the slot sources' within 10 ps, reset phases and
 # channel index within 100 ps
+# At ss_cold only the slot register is held. The sources' delays are set at tt
+# and lag by about 0.3 ns there, and the integration note compares the nominal
+# figures that they give at that corner.
 test-slots: $(SEQUENCER_NETLIST) deps
 	$(BLOCK_SIM) slots --out $(SLOTS_RUN) > $(SLOTS_RUN).log 2>&1 \
 		|| { tail -n 20 $(SLOTS_RUN).log; exit 1; }
@@ -49,3 +52,8 @@ test-slots: $(SEQUENCER_NETLIST) deps
 	     $$1 == "source_slot_ps" { found++; if ($$3 > 10) bad = 1 } \
 	     $$1 == "phase_ps" || $$1 == "chan_ps" { found++; if ($$3 > 100) bad = 1 } \
 	     END { exit (found != 4 || bad) }' $(SLOTS_RUN)/spec/slots/tt/post.log
+	signoff sim signoff/mooringhold.toml --corner ss_cold -j 2 slots --out $(SLOTS_RUN)_ss_cold \
+		> $(SLOTS_RUN)_ss_cold.log 2>&1 || { tail -n 20 $(SLOTS_RUN)_ss_cold.log; exit 1; }
+	cat $(SLOTS_RUN)_ss_cold/spec/slots/ss_cold/post.log
+	awk '$$1 == "slot_skew_ps" { found++; if ($$3 > 5) bad = 1 } \
+	     END { exit (found != 1 || bad) }' $(SLOTS_RUN)_ss_cold/spec/slots/ss_cold/post.log

@@ -256,10 +256,79 @@ flops place later at that corner, and 15 of 16 mismatch samples lost a channel's
 (mismatch bench by hand, extracted core). The channel index therefore comes from the
 sequencer's own flops.
 
-Open: with the slot register stand-in, offset_sigma reads 0.132% at ss_cold (CI run of
-f1cff7c), against 0.073% with the sequencer's netlist in the CI run of 30d9422. The same
-seeds with the old reset driver give 0.131% (by hand), and one sample's offset deviation
-reads -0.53%. The stand-in's slot flops take other draws than the sequencer's, so part of
-the move may be those draws, and whether the stand-in itself moves the offset at ss_cold is
-not yet known. A run of both netlists at ss_cold with the kit cells' mismatch switched off
-would tell the two apart.
+## Release of the slot register stand-in
+
+Symptom: with the slot register stand-in, offset_sigma read 0.132% at ss_cold (CI run of
+aae681f, extracted core), against 0.073% with the sequencer's netlist in the CI run of
+30d9422. All 16 samples read a negative offset deviation, with a mean of -0.30%, and sample
+16 read -0.53%.
+
+Cause: the stand-in released the slot flops 0.45 ns after the clock source edge. At ss_cold
+the slot lines switch 0.88 to 0.97 ns after that edge, so the release fell within the flops'
+recovery time, and slot 0, which the release had held set, took its data on the edge at
+31 ns. No cell integrated from about 33 to 43 ns, and the first window after reset (cell 0,
+not measured) held 2.2 to 2.4 times its due. The disturbance reached the next window, cell
+1's only window at +0.4 V, so that channel 1's offset stood up to 1.57% of full scale above
+the other three (sample 4, against 0.27% with the sequencer's netlist) and moved the mean of
+the four away from channel 0. At ss_hot the first window held 1.6 to 1.7 times its due, and
+the mismatch bench there was not rerun. The slots block bench shows the fault at ss_cold,
+where the stand-in's slot 0 fell at 31.99 ns against 41.88 ns for the sequencer's
+(slot_skew_ps 9364). That bench had only been run at tt.
+
+Fix: the stand-in now releases its flops 2 ns after the clock edge (trelease), well after
+the slot lines switch, and make test-slots also runs the slots bench at ss_cold, where it
+holds the slot register's skew within 5 ps. The results below come from runs by hand through
+`signoff sim` at ss_cold on the extracted core, with the same 16 seeds (24 December 2026).
+
+| Mismatch bench at ss_cold                  | offset_sigma | mean offset deviation | worst sample |
+|--------------------------------------------|--------------|-----------------------|--------------|
+| slot register stand-in, release at 0.45 ns | 0.132%       | -0.296%               | -0.526%      |
+| slot register stand-in, release at 2 ns    | 0.075%       | -0.036%               | -0.136%      |
+| sequencer's netlist, copy of the bench     | 0.073%       | -0.031%               | -0.130%      |
+
+With the later release, each sample's offset deviation lies within 0.043% of the sequencer's.
+The slots bench then reads a slot skew of 1.8 ps at ss_cold, and at tt its figures are
+unchanged (slot skew 1.95 ps). The design meets the row at ss_cold, and the stand-in set the
+miss. gain_mismatch_sigma at ss_cold reads 0.461% with the new release and 0.360% with the
+sequencer's netlist, because there the slot flops' own draws differ (section above).
+
+## Coupling between the steering gate lines
+
+Symptom: channel_gain_spread read 0.245% at ss_cold on the extracted core (ramp bench, CI run
+of aae681f), against 0.040 to 0.074% at the other corners. Channel 0's gain was 0.22% above
+the mean and channel 3's 0.25% below it.
+
+Cause: the handover from cell 3 to cell 0 came early. The twelve gate lines of the core ran
+side by side on Metal3 at a 1 um pitch, in the order in0 to in3, ip0 to ip3 and rb0 to rb3,
+and each took 11 fF from its neighbour. At every other handover the gate that turns off lies
+beside the gate that turns on, and each slows the other. The gates of cells 3 and 0 are not
+neighbours, and in3 lies beside ip0, which falls with it. At ss_cold in3 fell 24 ps ahead of
+the other N-steer gates, so cell 3's window was 11 ps short and cell 0's 11 ps long at the
+N-steer gates (at tt in3 fell 3 ps early). The slot lines were not the cause, since their
+edges agree within 2 ps at ss_cold in the slots block bench and in both ramps below. On the
+schematic core the ramp reads 0.012% at ss_cold.
+
+Fix: a vss shield lies between every two gate lines (design note on the core layout). Each
+gate then couples only to static nets, and every N-steer window lies within 0.3 ps of the
+mean of the four at ss_cold. The table gives the ramp's figures (runs by hand through
+`signoff sim`, 24 December 2026).
+
+| Ramp at ss_cold                     | channel_gain_spread | inl     | power   |
+|-------------------------------------|---------------------|---------|---------|
+| extracted core, CI run of aae681f   | 0.245%              | 0.095%  | 7.66 mW |
+| schematic core                      | 0.012%              | 0.132%  | 7.71 mW |
+| extracted core with gate shields    | 0.021%              | 0.104%  | 7.67 mW |
+
+At tt the ramp with the shields reads a channel gain spread of 0.020% against 0.064%, inl
+0.095% against 0.093% and 10.98 mW against 10.97 mW (CI run of aae681f). The residue reads
+0.0060% at ss_cold and 0.0069% at tt, as before. In the mismatch bench (16 samples, with the
+stand-in's later release) offset_sigma reads 0.076% at ss_cold and 0.074% at tt, and
+gain_mismatch_sigma 0.406% and 0.163%, against 0.461% (same stand-in, without the shields)
+and 0.155% (CI run of aae681f). The shields move the mean of channel 0's gain deviation by
+-0.23% at ss_cold and -0.06% at tt, which is the window length that cell 0 no longer gains.
+At ss_hot and ff_hot the ramp with the shields reads a channel gain spread of 0.028% and
+0.023% against 0.074% and 0.040%, and inl, power and held common mode move by at most
+0.003%, 0.01 mW and 0.06 mV from that CI run. The residue reads 0.0066% at ss_hot and 0.0083%
+at ff_hot, as before. With the shields and the later release the mismatch bench reads an
+offset_sigma of 0.095% at ss_hot and 0.070% at ff_hot, and a gain_mismatch_sigma of 0.242%
+and 0.090% (16 samples each, by hand through `signoff sim`, 24 December 2026).

@@ -18,36 +18,38 @@ included, and are tied to vss with the dummy rows and the bottom plate.
 The switch row lies below the channel, one translated copy of the same switch group under
 each column, in the order cp0 cp1 cp2 cp3 cn3 cn2 cn1 cn0. A group holds the reset and
 P-steer switches in one NWell with its tie and the N-steer switch beside it. Twelve
-full-length gate lines between two vss shields run under the row, and under them the reset
-rail and the two-level trees of yp, yn, zp and zn, whose four taps are all at the same wire
-length from the tree's root.
+full-length gate lines, with a vss shield between every two, run under the row, and under
+them the reset rail and the two-level trees of yp, yn, zp and zn, whose four taps are all at
+the same wire length from the tree's root.
 
 ## 2 Figures
 
-The figures below come from `signoff run -j 2 signoff/core.toml` on the extracted layout
-(Magic, capacitance only), which passed DRC, LVS (56 devices and 27 ports), the gain row and
-the planted fault.
+The figures below come from the extracted layout with the gate-line shields (Magic,
+capacitance only). DRC, LVS and extraction passed in `signoff run --only drc,lvs,pex` and
+the gain row at three corners in `signoff sim` (core bench), both run by hand on a copy of
+signoff/core.toml that names the new GDS (24 December 2026). The planted fault was not run
+on this layout.
 
 | Figure                                   | Value                         |
 |------------------------------------------|-------------------------------|
-| outline                                  | 214.0 um x 243.8 um           |
-| area (core.area_um2)                     | 52,162 um2                    |
-| wiring capacitance, all nets (core.wiring_fF) | 1,195 fF                 |
-| core_gain_spread_pct at tt               | 0.030 %                       |
-| core_gain_spread_pct at ss_cold          | 0.018 %                       |
-| core_gain_spread_pct at ff_hot           | 0.026 %                       |
+| outline                                  | 214.0 um x 254.8 um           |
+| area (core.area_um2)                     | 54,516 um2                    |
+| wiring capacitance, all nets (core.wiring_fF) | 1,369 fF                 |
+| core_gain_spread_pct at tt               | 0.0066 %                      |
+| core_gain_spread_pct at ss_cold          | 0.0062 %                      |
+| core_gain_spread_pct at ff_hot           | 0.0069 %                      |
 
 The same bench on the schematic gives 0.0002% at tt and 0.0001% at ss_cold, so the spread
 above is the drawn wiring's. Each node's wiring capacitance, summed over all its coupling
-capacitors in build/signoff/core/netlists/core.spice, is listed below.
+capacitors in the extracted netlist, is listed below.
 
 | Node        | Wiring (fF) |
 |-------------|-------------|
-| yp          | 27.0        |
-| yn          | 26.2        |
-| zp          | 32.9        |
-| zn          | 32.9        |
-| vrst        | 158.4       |
+| yp          | 32.7        |
+| yn          | 32.0        |
+| zp          | 38.1        |
+| zn          | 38.1        |
+| vrst        | 168.6       |
 | cp0         | 95.1        |
 | cp1 to cp3  | 94.8        |
 | cn0, cn1, cn3 | 94.8      |
@@ -85,6 +87,15 @@ Bench: at ss_cold cell 0 read 0.05% off on the extracted core and 0.017% off on 
 schematic. The yn sink was nearly off at 1.0 V of gate bias, so yn did not settle between
 windows, and the held nodes floated at the operating point. The fix raises the bias of the
 three current sources and starts the held nodes at the reset level with .ic.
+
+Gain spread in the whole sampler: channel_gain_spread read 0.245% at ss_cold (ramp bench,
+CI run of aae681f). The gate lines lay side by side at a 1 um pitch and took 11 fF from each
+neighbour, and in3 and in0 were the only pair that hand over without being neighbours, so in3
+fell 24 ps early at that corner. The fix puts a vss shield between every two gate lines,
+which took the ramp at ss_cold to 0.021% (design note on integration) and the core's own gain
+spread from 0.018 to 0.030% to 0.0062 to 0.0069% over the three corners. The core grew from
+243.8 to 254.8 um in height, and each gate's wiring from 33 to 36 fF (N-steer), 37 to 40 fF
+(P-steer) and 58 to 60 fF (reset), almost all of it now to vss and vdd.
 
 ## 4 Extracted core in the whole sampler
 
