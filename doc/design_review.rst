@@ -147,9 +147,13 @@ unless the entry names another run.
      - Gates cross about 60 mV below vhn (above vlp), both switches above 10% of the
        current for at most about 70 ps, neither below it for more than 30 ps, no overshoot
        past a rail by more than 50 mV.
-     - ramp bench prints y and z excursions; driver bench. Open: a first cut, not kept
-       (driver bench by hand, schematic), crosses 58 to 76 mV below vhn but keeps both N-steer
-       switches on for 225 to 337 ps and overshoots vhn by 144 to 225 mV. Not on main.
+     - ramp bench prints y and z excursions; driver bench. Open after three cuts, none kept
+       (driver bench by hand, schematic; design note on the switch drivers, sections 6 to 8).
+       The first crosses 58 to 76 mV below vhn but keeps both N-steer switches on for 225 to
+       337 ps and overshoots vhn by 144 to 225 mV. The second keeps them on for 205 to 305 ps
+       and crosses 24 to 31 mV below vhn. The third keeps them on for 65 to 143 ps but crosses
+       470 to 600 mV below vhn, y dips by 100 to 125 mV, and its drivers draw 336 uA at tt
+       against 269 uA. In the pending list.
    * - R20
      - A window's length carries four drivers' delay mismatch: gain_mismatch_sigma 0.17% at
        tt and 0.42% at ss_cold.
@@ -157,24 +161,31 @@ unless the entry names another run.
      - Every window edge from one shared clock edge through one edge-triggered last stage per
        driver; the sequencer's ahead register holds the next slot state.
      - window bench (window-length deviation under mismatch). Open: the first cut reads 8.7 to
-       16 ps against 5 ps and draws 12.77 mW at tt against 12 mW (runs by hand, schematic),
-       so main keeps today's drivers. In the pending list. Drawing only the four slot flops'
+       16 ps against 5 ps and draws 12.77 mW at tt against 12 mW (runs by hand, schematic).
+       The second reads 4.1 to 5.3 ps (N-steer) and 9 to 15 ps (P-steer) and gives 0.087% gain
+       sigma at tt (8 of 16 samples, extracted core), but misses R19 and the power. The third
+       missed R19 on the driver bench and was not run further. Main keeps today's drivers. In
+       the pending list. Drawing only the four slot flops'
        mismatch afresh moved a channel's gain deviation by up to 0.53% at tt (four samples, by
-       hand, extracted core), so the kit flops on the window path are a large part of today's
-       gain_mismatch_sigma (design note on integration).
+       hand, extracted core). With the mismatch on in one device group at a time, the
+       sequencer's kit cells give 0.202% and the switch drivers 0.098% gain sigma at tt (16
+       samples each, by hand, extracted core; design note on the reset, section 4).
    * - R21
      - The kit's 3 nm length spread makes each 160 um reset switch's released charge vary by
        0.6 to 0.95 fC, 0.04 to 0.08% of full scale in channel offset.
      - serious
      - Reset switches sized for the time the slot gives; offset and gain sigma broken down by
        device group.
-     - offset_sigma, met at 0.071 to 0.095% on the extracted core (CI run of 30d9422), and
-       then 0.132% at ss_cold in the CI run of f1cff7c, also with the old reset driver (by hand);
-       the cause is not found and the row is in the pending list. The
-       extracted core draws each 20 um finger on its own, and the reset switches alone give
+     - offset_sigma, met at 0.071 to 0.095% on the extracted core (CI run of 30d9422). The
+       0.132% at ss_cold of the CI runs of f1cff7c and aae681f came from the mismatch bench's
+       stand-in, which released its slot flops inside their recovery time there; with a later
+       release it reads 0.075%, against 0.073% with the sequencer's netlist (by hand; design
+       note on integration). The extracted core draws each 20 um finger on its own, and the reset switches alone give
        0.0099% at tt (6 of 16 samples, by hand). The release was slowed by a 4 um pull-up and
-       the width kept (design note on the reset). Open: the breakdown of the other device
-       groups is not run. In the pending list.
+       the width kept (design note on the reset). The breakdown by device group was run at tt
+       (16 samples each, by hand, extracted core; design note on the reset, section 4): the
+       offset spread comes from the output mux (0.086%) and the steering switches (0.052%),
+       and the reset switches give 0.0099%. Done.
    * - R22
      - Benches kept the window after an input step, so reset_residue measured the front end's
        step settling, and the mismatch fits shifted channel 0's mean gain deviation.
@@ -249,7 +260,7 @@ unless the entry names another run.
      - The new clock line's power was not in the budget.
      - minor
      - The steering drivers with the clock shifter draw no more than today's.
-     - ramp power. Open: the first cut draws 730 uA against 269 uA.
+     - ramp power. Open: the three cuts draw 730, 335 and 336 uA against 269 uA at tt.
    * - R33
      - On the extracted core the droop bench read 0.14% at tt against 0.1%.
      - serious

@@ -102,3 +102,83 @@ sides from the pulse, so that turn-off no longer waits for a flip, turns the P-s
 with more drive than an NMOS to vlp, and limits the overlap kick. The slot flops on today's
 window path are a large part of gain_mismatch_sigma (design note on integration), which is
 why this cut's 0.087% at tt is worth the next one.
+
+## 8 Steering from one clock edge, third cut
+
+In the third cut every driver samples its own data on each clock pulse through pass
+devices, so both edges of a handover start from the same pulse edge and each reaches the
+switch gate through two per-driver stages (pass device and output stage). No latch has to
+flip on the window path. The N-steer driver buffers its shifted `ahead` bit and turns it
+into a data node `d` on vhn. At each pulse one NMOS pass device, gated by `ckp`, copies `d`
+onto the gate node `g` of an output inverter on vhn. `g` only moves in the cycle in which
+`d` has changed, and a weak keeper holds it between pulses. The turn-off current of `g` comes
+through the PMOS of `d` on vhn, a copy of the output pull-up, so that the turn-off lag
+follows the turn-on edge. The P-steer driver has two such nodes. `g` gates a PMOS pull-down
+whose drain is on vlp, which keeps 1.8 to 3.3 V of gate drive where the earlier NMOS to vlp
+had about 0.3 V, and `h` gates the PMOS pull-up. Falling edges pass through NMOS devices on
+`ckp` and rising edges through PMOS devices on a second line, `ckn`, which clock_hv makes
+one stage ahead of `ckp`, so an output device is released before the other one takes the
+gate. Each N-steer output carries a 3.6 um by 3.6 um cap_cmim from the gate node of either
+neighbouring driver. At a handover that node moves against the driver's own gate node, and
+the capacitor cancels the kick that the own gate node gives the output through the output
+devices' overlap. The clock pulse is narrowed to about 1.1 ns with a single delay stage.
+
+Symptom: the cut keeps both N-steer switches above 10% of the current for 65 ps at tt and
+keeps the P-steer gate within 6 mV of vdd, but it misses the crossing level, the
+crossing skew, the N-steer handover at the slow corners and the steering current. The gates
+cross 470 to 600 mV below vhn and 675 to 725 mV above vlp against about 60 mV, y dips by
+100 to 125 mV at a handover, and the steering drivers with their clock draw 336 uA at tt
+against 269 uA. The table gives the driver bench figures (sizing 4 below, runs by hand
+through `signoff sim`, schematic, with the neutralizing capacitors).
+
+| figure | tt | ss_cold | ss_hot | ff_hot | aim |
+|---|---|---|---|---|---|
+| N-steer, both switches above 10% | 65 ps | 86 ps | 143 ps | 71 ps | about 70 ps |
+| P-steer, both switches above 10% | 5 ps | -23 ps | -9 ps | 26 ps | about 70 ps, gap at most 30 ps |
+| N-steer crossing below vhn | 579 mV | 494 mV | 470 mV | 601 mV | about 60 mV |
+| P-steer crossing above vlp | 709 mV | 714 mV | 723 mV | 675 mV | about 60 mV |
+| P-steer crossing after N-steer | -96 ps | -108 ps | -137 ps | -91 ps | within 20 ps |
+| N-steer gate past vhn, past vss | 110, 47 mV | 88, 58 mV | 90, 31 mV | 125, 37 mV | 50 mV |
+| P-steer gate past vdd, past vlp | 4, 52 mV | 5, 47 mV | 5, 49 mV | 5, 66 mV | 50 mV |
+| y rise, y dip at the handover | 29, 113 mV | 29, 100 mV | 21, 115 mV | 29, 125 mV | |
+| vdd current, steering drivers and clock | 336 uA | 286 uA | 300 uA | 408 uA | 269 uA at tt |
+| of which N-steer, P-steer, clock | 71, 105, 160 uA | 61, 88, 137 uA | 63, 95, 143 uA | 85, 130, 193 uA | |
+
+The overshoot figures are the largest over the whole run against the mean rail from 80 to
+120 ns. The worst of them fall in the first revolutions, while vhn still settles through its
+2 kohm with a time constant of about 80 ns. In the revolution from 100 ns the N-steer gate
+rose at most 45 mV above that rail and the P-steer gate fell at most 4 mV below vlp
+(sizing 4 at tt, a copy of the bench deck run in ngspice with more nodes saved, not through
+`signoff sim`). The bench's definition was left as it is.
+
+Cause: the pass devices pull a gate node from rail to rail in about 150 ps, and the output
+edges then take 100 to 200 ps into the switch gates, so a crossing 60 mV from the rail
+would need both switches on for well over 70 ps. The sizes were therefore set for the
+both-on time, and the crossing fell to the middle of the swing. The P-steer turn-on ends in
+a slow approach to vlp, because the pull-down loses drive as its source nears its drain, so
+its crossing sits higher than the N-steer one and comes earlier. The N-steer turn-off at
+ss_hot follows the data node's PMOS on vhn, which is slowest there. The current goes to
+the clock (the clk shifter and clock stage 48 uA, the delay line and pulse gates 34 uA, the
+`ckp` and `ckn` lines with their pass devices 82 uA at tt, by separate supplies in a copy of
+the bench deck with a sizing between 3 and 4), to the data shifters at each `ahead` edge (71 uA for four) and to the
+P-steer gate nodes, which swing 3.3 V.
+
+Fix: not made. The sizings below were run at tt (driver bench by hand through `signoff sim`,
+schematic, unless stated).
+
+| sizing | change | N both on | P both on | largest overshoot | vdd current |
+|---|---|---|---|---|---|
+| 1 | first cut of this scheme, 6 um N-steer pass device, 8 um data pull-up | 408 ps | -3 ps | 114 mV | 352 uA |
+| 2 | 24 um data pull-up, P-steer pull-down 64 um, stronger pull-up path | 77 ps | 66 ps | 149 mV | 419 uA |
+| 3 | buffered data, narrower pass devices, 48 um pull-down (copy of the deck only, overshoot from 105 to 146 ns) | 115 ps | 17 ps | 50 mV | 352 uA |
+| 4 | neutralizing capacitors, 8 um pass device, 40 um pull-down, one delay stage | 65 ps | 5 ps | 110 mV | 336 uA |
+| 5 | sizing 4 with every pass device and the `ckp` buffer narrower | 79 ps | 7 ps | 99 mV | 317 uA |
+
+Sizing 5 drew 270 to 386 uA over the four corners and kept both N-steer switches on for 79
+to 181 ps. Without the neutralizing capacitors the N-steer gate rose about 100 mV above vhn
+in every revolution (sizing 2, copy of the deck). Main keeps the drivers of sections 1 to 5, and the cut at sizing 4, ported to the
+sequencer stand-ins of today, is kept on the branch steering-third-cut of the repository.
+The window bench, the ramp and the mismatch bench were not run on this cut. A cut that meets the
+current needs a cheaper data shifter, since four of them draw a quarter of the budget, and
+less pass-device width on the two clock lines, and one that meets the crossing needs output
+edges of about 50 ps or a handover that does not rest on the crossing level.

@@ -90,3 +90,67 @@ not kept.
 Every run with mismatch on the reset switches alone also shows channel 0 offset by -0.03%
 from the mean of the four, with little spread, and the run with every device drawn has the
 same mean. That offset is fixed, so it does not enter the sigma rows.
+
+## 4 Offset and gain spread by device group
+
+The mismatch bench was run with the kit's mismatch on in one device group at a time and
+mm_ok=0 on every other instance, the kit cells of the slot register stand-in and the
+bench's clock inverter included. Each run took 16 fixed-seed samples at tt on the extracted
+core, by hand through `signoff sim` from a run-only copy of the tree at 478de9a (4 um
+pull-up, 24 December 2026). The devices were counted in each run's simulated netlist.
+In every run each instance of the group kept its draw and every other instance had mm_ok=0.
+The same bench on the unchanged tree, with every device drawn, read 0.0735% and 0.155%, the figures of the CI run
+of aae681f.
+
+The table below gives each group's sigma over the 16 samples with its 95% bounds.
+
+| Group                                           | Devices drawn           | Offset sigma | 95% bounds        | Gain sigma | 95% bounds        |
+|-------------------------------------------------|-------------------------|--------------|-------------------|------------|-------------------|
+| Every device                                    | 768 MOS, 8 rppd, 76 MIM | 0.0735%      | 0.054 to 0.114%   | 0.155%     | 0.115 to 0.240%   |
+| Steering switches of the core                   | 48 MOS                  | 0.0523%      | 0.039 to 0.081%   | 0.0153%    | 0.011 to 0.024%   |
+| Reset switches of the core (section 3)          | 64 MOS                  | 0.0099%      | not given         | 0.0044%    | not given         |
+| Switch drivers and their level shifters         | 216 MOS                 | 0.0033%      | 0.0024 to 0.0051% | 0.0983%    | 0.073 to 0.152%   |
+| Sequencer kit cells and clock inverter          | 312 MOS                 | 0.0029%      | 0.0021 to 0.0044% | 0.202%     | 0.149 to 0.313%   |
+| Front end (gm, bias, booster, cmsource, levels) | 100 MOS, 8 rppd         | 0.0020%      | 0.0015 to 0.0031% | 0.0095%    | 0.0070 to 0.0148% |
+| Output mux                                      | 28 MOS                  | 0.0862%      | 0.064 to 0.134%   | 0.0382%    | 0.028 to 0.059%   |
+| MIM capacitors                                  | 76 MIM                  | 0.0024%      | 0.0018 to 0.0038% | 0.0130%    | 0.0096 to 0.020%  |
+| Root sum of squares of the groups               |                         | 0.101%       |                   | 0.229%     |                   |
+
+The reset row is the earlier run of section 3 (6 of 16 samples, 40 um pull-up), which was
+not repeated. The sequencer group holds the four slot flops (192 MOS), the other 118 MOS of
+the stand-in and the 2 MOS of the clock inverter. The capacitor group holds the 32 hold
+units, 28 dummy units with both plates on vss and the 16 units of the front end. The wiring
+estimates (cparasitic) carry no mismatch in the kit.
+
+The gain spread comes from the window edges, which review finding R20 addresses. The
+sequencer's kit cells and the switch drivers give 0.202% and 0.098%, and no other group
+exceeds 0.04%. The offset spread comes from the output mux and the steering switches,
+at 0.086% and 0.052%, and every other group stays at 0.01% or below. Each channel has its
+own held-node followers, sinks and select switches in the mux.
+
+The root sum of squares lies above the run with every device drawn, by 38% in offset and
+48% in gain. Note that an instance with mm_ok=0 takes no random number, so no group run
+keeps the draws of that run, and that each sigma from 16 samples is known only to within
+0.74 to 1.55 times its value. The table therefore ranks the groups. It does not split the
+figure of the run with every device drawn.
+
+Channel 0 sits -0.021 to -0.022% from the mean of the four in every group run apart from
+the mux and steering runs, with a sigma of 0.004% or less. The fixed offset of section 3 is
+therefore present when the core, the mux and the front end are undrawn, and does not come
+from their mismatch.
+
+At ss_cold only the two largest groups were run, with 4 fixed-seed samples each and the
+same copies (by hand through `signoff sim`, 24 December 2026). Four samples give no useful
+bounds, so these figures only show the order of size.
+
+| Group                                  | Samples | Offset sigma | Offset mean | Gain sigma | Gain mean |
+|----------------------------------------|---------|--------------|-------------|------------|-----------|
+| Sequencer kit cells and clock inverter | 4       | 0.0056%      | -0.236%     | 0.213%     | 0.035%    |
+| Output mux                             | 4       | 0.0736%      | -0.184%     | 0.0436%    | -0.299%   |
+
+Both runs place channel 0 about 0.2% below the mean of the four in offset, against -0.021%
+at tt, with little spread between samples. With the mux drawn the channels' gains also sit
+apart by a fixed pattern, channel 1 at +0.48% and channel 3 at -0.44% from the mean, and the
+run with the sequencer drawn has the same signs in its means. Fixed deviations do not enter
+the sigma rows. Whether the ramp bench, which keeps the sequencer's own netlist, shows them
+too was not checked, and their source was not looked for here.
