@@ -210,7 +210,7 @@ unless the entry names another run.
        move a channel's gain by more than 5% of its limit, so the tolerance stays. The
        mismatch, sine40, droop and settle benches run stand-ins for the sequencer, checked
        against it by the slots bench; a mismatch run at ss_cold takes 34% less CPU time (design
-       note on integration). The CI run of aae681f took 47 minutes and 297 CPU-minutes
+       note on integration). The CI run of 01ab2d0 took 52 minutes and 299 CPU-minutes
        (pending list). Open until R20.
    * - R24
      - Both README commands failed on a fresh machine, and ramp-plot overwrote the committed

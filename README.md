@@ -34,22 +34,22 @@ the other blocks' schematics with estimated wire loads, and none comes from the 
 names.
 
 <!-- begin results: written by make results from the sign-off report -->
-The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit aae681f on 2026-12-24.
+The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit 01ab2d0 on 2026-12-24.
 
 | row | limit | typical | worst | unit | where worst | status | what it is |
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | 0 |  | tt | met on the schematic | read-out samples of a 64-slot differential ramp, shown by the mux in sequencer order, that miss the input's window mean by more than 1% of full scale after one common gain and offset fit |
 | function | at most 0 | 0 | 0 |  | tt | met on the schematic | the same count at every corner |
-| inl | at most 0.5 | 0.092855 | 0.13719 | % | ss_hot | met on the schematic | largest deviation of a channel's read-out samples from that channel's least-squares line, over a +-0.5 V differential ramp at 100 MS/s |
-| offset_sigma | at most 0.1 | 0.073475 | 0.13199 | % | ss_cold, sigma of 16 samples | missed on the schematic | channel 0 offset through the mux less the mean of the four, times sqrt(4/3), zero differential input, before any trim |
-| gain_mismatch_sigma | at most 0.15 | 0.1551 | 0.38868 | % | ss_cold, sigma of 16 samples | missed on the schematic | channel 0 gain less the mean of the four, relative to that mean, times sqrt(4/3) |
-| gain_40mhz | at least -0.5, at most 0.5 | -0.15243 | -0.32072 | dB | ss_cold | met on the schematic | gain at 40 MHz relative to DC, less 20 log10 of sin(pi f T)/(pi f T) with T = 10 ns (-2.42 dB) |
-| droop | at most 0.1 | 0.06008 | 0.068686 | % | ss_hot | met on the schematic | change of the held differential value over the 20 ns hold at full-scale input; the specification names 125 C and the fast corner, and every corner is held |
-| mux_settling | at most 0.1 | 0.032685 | 0.041073 | % | ff_hot | met on the schematic | output error 8 ns after select, after a full-scale step between consecutive channels, against the value that the same channel shows after a long dwell |
-| power | at most 12 | 10.97 | 10.97 | mW | tt | met on the schematic | mean power from vdd and vddl together over whole 40 ns cycles at 100 MS/s |
-| held_cm | at most 200 | 45.63 | 74.061 | mV | ff_hot | met on the schematic | largest distance of a held sample's common mode from the nominal held common mode stated in the datasheet |
-| inl_typ_stretch | at most 0.25 | 0.092855 | 0.092855 | % | tt | met on the schematic (stretch) | inl_typ_stretch |
-| loop_phase_margin | at least 60 | 69.515 | 64.043 | deg | ff_hot | met on the schematic | smallest phase margin over every feedback loop of the design, loaded as in the circuit |
+| inl | at most 0.5 | 0.09485 | 0.13926 | % | ss_hot | met on the schematic | largest deviation of a channel's read-out samples from that channel's least-squares line, over a +-0.5 V differential ramp at 100 MS/s |
+| offset_sigma | at most 0.1 | 0.074086 | 0.09519 | % | ss_hot, sigma of 16 samples | met on the schematic | channel 0 offset through the mux less the mean of the four, times sqrt(4/3), zero differential input, before any trim |
+| gain_mismatch_sigma | at most 0.15 | 0.16281 | 0.40563 | % | ss_cold, sigma of 16 samples | missed on the schematic | channel 0 gain less the mean of the four, relative to that mean, times sqrt(4/3) |
+| gain_40mhz | at least -0.5, at most 0.5 | -0.15332 | -0.32127 | dB | ss_cold | met on the schematic | gain at 40 MHz relative to DC, less 20 log10 of sin(pi f T)/(pi f T) with T = 10 ns (-2.42 dB) |
+| droop | at most 0.1 | 0.060429 | 0.069286 | % | ss_hot | met on the schematic | change of the held differential value over the 20 ns hold at full-scale input; the specification names 125 C and the fast corner, and every corner is held |
+| mux_settling | at most 0.1 | 0.032751 | 0.041285 | % | ff_hot | met on the schematic | output error 8 ns after select, after a full-scale step between consecutive channels, against the value that the same channel shows after a long dwell |
+| power | at most 12 | 10.975 | 10.975 | mW | tt | met on the schematic | mean power from vdd and vddl together over whole 40 ns cycles at 100 MS/s |
+| held_cm | at most 200 | 45.628 | 74.117 | mV | ff_hot | met on the schematic | largest distance of a held sample's common mode from the nominal held common mode stated in the datasheet |
+| inl_typ_stretch | at most 0.25 | 0.09485 | 0.09485 | % | tt | met on the schematic (stretch) | inl_typ_stretch |
+| loop_phase_margin | at least 60 | 69.52 | 64.049 | deg | ff_hot | met on the schematic | smallest phase margin over every feedback loop of the design, loaded as in the circuit |
 | bias_startup | at most 5 | 0.086743 | 0.14046 | us | ss_hot t_ramp=1e-08 | met on the schematic | time from the supply passing 90% until every bias current of the generator stays within 5% of its final value, for a 10 ns and a 100 us supply ramp |
 | model_agreement | at most 0.2 |  |  | % |  | not measured | largest difference between the model's and the transistors' sampled values on a 16-step ramp, with the model's parameters taken from block simulations at the same corner |
 | sfdr_stretch | at least 55 |  |  | dB |  | not measured (stretch) | spurious-free dynamic range of the model for a 12.5 MHz full-scale input |
@@ -58,10 +58,10 @@ The table gives each row's figure at tt and its worst over the corners and sampl
 | sequencer_routing | at most 0 |  |  |  |  | not measured | routing and DRC violations left by the stock OpenROAD flow |
 | sequencer_setup | at least 0 |  |  | ns |  | not measured | worst setup slack over the slow and fast corners with a 5% derate |
 | sequencer_hold | at least 0 |  |  | ns |  | not measured | worst hold slack over the slow and fast corners with a 5% derate |
-| channel_offset_spread | at most 0.1 | 0.0023492 | 0.0048434 | % | ss_hot | met on the schematic | largest channel offset from the mean of the four, from each channel's own line on the ramp; a fixed offset between channels passes the sigma row |
-| channel_gain_spread | at most 0.15 | 0.063624 | 0.24509 | % | ss_cold | missed on the schematic | largest channel gain deviation from the mean of the four, from each channel's own line on the ramp |
-| reset_residue | at most 0.01 | 0.006896 | 0.0083183 | % | ff_hot | met on the schematic | held-node residue, cp - cn just before a window after a full-scale sample of the other sign against the same after a sample of the same sign, every cell at every sign change, referred to the input, at 45% clock duty |
-| held_cm_vcm | at most 200 | 109.65 | 139.5 | mV | ff_hot vcm=1.55 | met on the schematic | held common mode at the ends of the input common-mode range, full-scale input |
+| channel_offset_spread | at most 0.1 | 0.0034131 | 0.0061088 | % | ss_hot | met on the schematic | largest channel offset from the mean of the four, from each channel's own line on the ramp; a fixed offset between channels passes the sigma row |
+| channel_gain_spread | at most 0.15 | 0.020256 | 0.027656 | % | ss_hot | met on the schematic | largest channel gain deviation from the mean of the four, from each channel's own line on the ramp |
+| reset_residue | at most 0.01 | 0.0069167 | 0.0083242 | % | ff_hot | met on the schematic | held-node residue, cp - cn just before a window after a full-scale sample of the other sign against the same after a sample of the same sign, every cell at every sign change, referred to the input, at 45% clock duty |
+| held_cm_vcm | at most 200 | 109.67 | 139.53 | mV | ff_hot vcm=1.55 | met on the schematic | held common mode at the ends of the input common-mode range, full-scale input |
 <!-- end results: written by make results from the sign-off report -->
 
 The transfer and INL of the ramp at tt (extracted core) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the CI run named in the table. `make ramp-plot` makes the same plot from a fresh run, in `build/ramp_tt.png`.
@@ -131,17 +131,17 @@ holds both stand-ins to the sequencer's timing.
 <!-- begin run times: written by make results from the sign-off report -->
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| droop | 12 | 1.1 | 12.9 |
-| mismatch | 64 | 2.2 | 141.8 |
-| ramp | 4 | 17.0 | 68.2 |
-| residue | 4 | 6.1 | 24.2 |
-| settle | 4 | 2.7 | 10.8 |
-| sine40 | 4 | 5.2 | 20.9 |
-| stability | 4 | 0.2 | 0.6 |
+| droop | 12 | 1.2 | 14.2 |
+| mismatch | 64 | 2.2 | 139.1 |
+| ramp | 4 | 16.0 | 64.2 |
+| residue | 4 | 6.6 | 26.4 |
+| settle | 4 | 2.8 | 11.3 |
+| sine40 | 4 | 5.4 | 21.6 |
+| stability | 4 | 0.1 | 0.6 |
 | startup | 8 | 0.0 | 0.2 |
-| all benches | | | 280 |
+| all benches | | | 278 |
 
-The whole CI run took 47 minutes of wall time on 8 cores. On 2 cores its benches alone would take about 140 minutes, so the run would take about 152 minutes there.
+The whole CI run took 52 minutes of wall time on 8 cores. On 2 cores its benches alone would take about 139 minutes, so the run would take about 156 minutes there.
 <!-- end run times: written by make results from the sign-off report -->
 
 ## 6 Repository
