@@ -54,7 +54,7 @@ unless the entry names another run.
      - Offset sigma at G = 0.66 with 40 uA sinks reaches 0.13%.
      - serious
      - Follower gate area at least 600 um2, sinks at gm/ID of 5 or less.
-     - mismatch bench, 16 samples at four corners (row offset_sigma). Open, in the pending list: 0.102 to 0.128% sigma over 16 samples.
+     - mismatch bench, 16 samples at four corners (row offset_sigma). Met: 0.070 to 0.095% sigma over 16 samples on the extracted core (CI run of 01ab2d0).
    * - R5
      - Sequencer lock-up after a reset released inside the flops' recovery window.
      - serious
@@ -217,7 +217,9 @@ unless the entry names another run.
        plot.
      - serious
      - make installs requirements.txt first; ramp-plot writes to build/.
-     - both commands tried in a fresh clone with an empty HOME.
+     - both commands tried in a fresh clone with an empty HOME. Done: at 8813813 make test
+       passed (81 tests) and make ramp-plot wrote build/ramp_tt.png from 64 samples, each
+       in a clone of its own, and the committed plot was left unchanged.
    * - R25
      - The README results were pasted, and decks named the kit's install folder.
      - minor

@@ -271,7 +271,8 @@ not measured) held 2.2 to 2.4 times its due. The disturbance reached the next wi
 1's only window at +0.4 V, so that channel 1's offset stood up to 1.57% of full scale above
 the other three (sample 4, against 0.27% with the sequencer's netlist) and moved the mean of
 the four away from channel 0. At ss_hot the first window held 1.6 to 1.7 times its due, and
-the mismatch bench there was not rerun. The slots block bench shows the fault at ss_cold,
+the mismatch bench there was rerun only with the later release and the gate-line shields
+(next section). The slots block bench shows the fault at ss_cold,
 where the stand-in's slot 0 fell at 31.99 ns against 41.88 ns for the sequencer's
 (slot_skew_ps 9364). That bench had only been run at tt.
 
