@@ -25,10 +25,8 @@ the same wire length from the tree's root.
 ## 2 Figures
 
 The figures below come from the extracted layout with the gate-line shields (Magic,
-capacitance only). DRC, LVS and extraction passed in `signoff run --only drc,lvs,pex` and
-the gain row at three corners in `signoff sim` (core bench), both run by hand on a copy of
-signoff/core.toml that names the new GDS (24 December 2026). The planted fault was not run
-on this layout.
+capacitance only), in the core's sign-off of the CI run of 01ab2d0, which passed DRC, LVS,
+the gain row at three corners and the planted fault.
 
 | Figure                                   | Value                         |
 |------------------------------------------|-------------------------------|
