@@ -15,7 +15,8 @@ faults below. A second reading of the plan added R9 to R11, and a reading of the
 made in the first build (levels with a vcm port, the sequencer's output register, four
 driver variants, the added rows) added R12 to R18. The review of the first landing added
 R19 to R26, a fresh reading of the plan for window edges from one clock edge added R27
-to R32, and the drawn core added R33. Each finding is covered by a bench or a
+to R32, and the drawn core added R33. The review of the drawn-core landings added R34 to
+R38, and a fresh reading of the gain-matching plan added R39 to R41. Each finding is covered by a bench or a
 run, named in the table with its state in the CI run of 23 December 2026 on the schematic,
 unless the entry names another run.
 
@@ -271,3 +272,70 @@ unless the entry names another run.
      - droop bench on the extracted core, which every bench now simulates. Done: 0.058 to
        0.064% at tt over the common-mode range (by hand, extracted core; design note on the
        core layout).
+   * - R34
+     - The three steering-clock cuts were judged by handover and current aims that the
+       specification does not hold. One gate drives both N-steer switches of a cell, so a
+       channel's gain follows its N-steer window alone (halving cell 0's N-steer turn-off
+       device moved its gain by +0.385%, halving its P-steer turn-on device by 0.002%).
+     - serious
+     - Retime only the four N-steer drivers from one shared clock edge. Judge each cut by the
+       rows at four corners, and print the handover figures as diagnostics.
+     - row gain_mismatch_sigma at four corners; one group run with the mismatch on the P-steer
+       drivers alone. Open: no retimed N-steer cut has been built, and the group run has not
+       been made. gain_mismatch_sigma stays in the pending list.
+   * - R35
+     - offset_sigma has 5% margin at ss_hot (0.095% on 16 samples). The mux gives 0.086% and
+       the steering switches 0.052% at tt, the switches' share coming from the current split
+       while both conduct.
+     - serious
+     - Size the mux's sinks by area and its followers within R40, and shorten the N-steer
+       both-on time with the retimed stage of R34. Aim at 0.085% or less at every corner.
+     - row offset_sigma at four corners. Open: met at 0.074 to 0.095% (CI run of 01ab2d0,
+       extracted core), above the 0.085% aim at ss_hot; no resize has been made.
+   * - R36
+     - The nominal mismatch bench does not agree with the ramp: its channels sit from -0.047%
+       to +0.026% in offset and from -0.039% to +0.036% in gain at tt, against the ramp's
+       spreads of 0.0034% and 0.020%.
+     - minor
+     - Find the cause, then mend the bench or state the fixed error beside its figures.
+     - nominal mismatch bench against the ramp's channel lines at tt and ss_cold. Open: not run
+       since the finding.
+   * - R37
+     - CI took 52 minutes and 299 CPU-minutes (CI run of 01ab2d0), and the model bench, its
+       planted fault and the flow add to it.
+     - serious
+     - Slot lines from sources in the mismatch bench once R34 holds; every planted fault aimed
+       at a short bench.
+     - README run-time table from the CI run. Open, in the pending list (ci-time).
+   * - R38
+     - After a full-scale step the samples of one cell drift by 0.013 to 0.043% over 40 ns with
+       every rail forced, and the source is not found.
+     - minor
+     - Force the remaining shared nodes in turn in a copy, then mend the source or record it.
+     - residue bench tail figure (tail_pct); the model carries the step response and its slow
+       tail, and the datasheet records them. Open: the source is not found, in the pending
+       list (step-tail).
+   * - R39
+     - The slot-flop stand-in removes 196 of the mismatch bench's 768 MOS, not 312, so it saves
+       about 35 CPU-minutes and leaves CI near 264 CPU-minutes before the model and the flow.
+     - serious
+     - List measured levers that bring the whole CI under about 210 CPU-minutes before building
+       them; ci-time stays pending with its shortfall until then.
+     - README run-time table. Open, in the pending list (ci-time).
+   * - R40
+     - Resizing the mux for its offset share loads the held nodes. The reset time constant at
+       ss_hot follows the held-node capacitance, and reset_residue leaves room for about 4.5%
+       more of it (0.14 pF).
+     - serious
+     - Hold reset_residue at ss_hot as a condition of any resize, size the sinks by area
+       first, and grow the follower only with the reset switches scaled to keep the reset time
+       constant at or below 0.48 ns.
+     - rows offset_sigma and reset_residue at four corners. Open: no resize has been made.
+   * - R41
+     - A steering cut that dips y by 100 to 125 mV leaves about 35 mV of the 0.1 V saturation
+       margin, and no printed figure shows it.
+     - minor
+     - The ramp prints the smallest margin of y and vdd - z to saturation, handover dips
+       included; a cut that leaves less than 0.1 V has INL and gain given at that corner.
+     - ramp at four corners. Open: the ramp prints the node minima y_min_v and vdd_z_min_v,
+       not margins to saturation, and no new steering cut has been built.
