@@ -13,7 +13,7 @@ SEQUENCER_NETLIST := build/rtl/sequencer.sp
 SEQUENCER_RUN     := build/seq_reset
 SLOTS_RUN         := build/slots
 
-.PHONY: sequencer test-sequencer-rtl test-sequencer-spice test-slots seqflow
+.PHONY: sequencer test-sequencer-rtl test-sequencer-spice test-slots seqbench seqflow
 
 # gate netlist
 sequencer: $(SEQUENCER_NETLIST)
@@ -57,6 +57,10 @@ test-slots: $(SEQUENCER_NETLIST) deps
 	cat $(SLOTS_RUN)_ss_cold/spec/slots/ss_cold/post.log
 	awk '$$1 == "slot_skew_ps" { found++; if ($$3 > 5) bad = 1 } \
 	     END { exit (found != 1 || bad) }' $(SLOTS_RUN)_ss_cold/spec/slots/ss_cold/post.log
+
+# bench around the model and the gate-level reset test
+seqbench: $(SEQUENCER_NETLIST)
+	$(PYTHON) scripts/seqbench.py
 
 # stock OpenROAD flow, slack at the slow and fast corners
 seqflow: $(SEQUENCER_NETLIST)
