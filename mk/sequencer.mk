@@ -13,7 +13,7 @@ SEQUENCER_NETLIST := build/rtl/sequencer.sp
 SEQUENCER_RUN     := build/seq_reset
 SLOTS_RUN         := build/slots
 
-.PHONY: sequencer test-sequencer-rtl test-sequencer-spice test-slots seqbench seqflow
+.PHONY: sequencer test-sequencer-rtl test-sequencer-spice test-slots seqbench seqbench-notifier seqflow
 
 # gate netlist
 sequencer: $(SEQUENCER_NETLIST)
@@ -61,6 +61,11 @@ test-slots: $(SEQUENCER_NETLIST) deps
 # bench around the model and the gate-level reset test
 seqbench: $(SEQUENCER_NETLIST)
 	$(PYTHON) scripts/seqbench.py
+
+# the reset test with the kit flops' notifiers toggled inside the recovery
+# window, which shows the cell models' unknown state; no row reads it
+seqbench-notifier: $(SEQUENCER_NETLIST)
+	$(PYTHON) scripts/seqbench.py --notifier
 
 # stock OpenROAD flow, slack at the slow and fast corners
 seqflow: $(SEQUENCER_NETLIST)

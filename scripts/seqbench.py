@@ -88,6 +88,11 @@ def flop_include(flops):
               "task free_flop(input int n);",
               "  case (n)"]
     lines += [f"    {n}: release dut.{name}.{net};" for n, (_, name, net) in enumerate(flops)]
+    lines += ["  endcase", "endtask", "",
+              "task toggle_notifier(input int n);",
+              "  case (n)"]
+    lines += [f"    {n}: dut.{name}.notifier = dut.{name}.notifier === 1'b1 ? 1'b0 : 1'b1;"
+              for n, (_, name, _) in enumerate(flops)]
     lines += ["  endcase", "endtask", ""]
     (WORK / "reset_flops.svh").write_text("\n".join(lines))
 
@@ -155,7 +160,7 @@ def model_bench(model, params):
     return figure(text, "failures", log)
 
 
-def reset_test(pdk_root):
+def reset_test(pdk_root, notifier):
     netlist = GATES.read_text()
     flops = reset_flops(netlist)
     flop_include(flops)
@@ -173,7 +178,8 @@ def reset_test(pdk_root):
         log = WORK / f"reset_{corner}.log"
         text = run(["vvp", "-n", str(binary), f"+sdf={sdf}", f"+seed={SEEDS[corner]}",
                     f"+random={RANDOM_RELEASES}", f"+sweep_from={SWEEP[0]}", f"+sweep_to={SWEEP[1]}",
-                    f"+sweep_step={SWEEP[2]}", f"+recovery={recovery}", f"+removal={removal}"], log)
+                    f"+sweep_step={SWEEP[2]}", f"+recovery={recovery}", f"+removal={removal}",
+                    f"+notifier={int(notifier)}"], log)
 
         # The SDF must be read whole; Icarus only warns that it skips timing checks.
         errors = [line for line in text.splitlines() if line.startswith("SDF ERROR")]
@@ -193,6 +199,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", default="model/mooringhold.sv")
     parser.add_argument("--params", default="tests/cases/model_tt.params")
+    parser.add_argument("--notifier", action="store_true",
+                        help="toggle the kit flops' notifiers inside the window, as a simulator "
+                             "that runs timing checks would, and print only the reset test's figures")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
@@ -200,8 +209,14 @@ def main(argv=None):
     WORK.mkdir(parents=True, exist_ok=True)
     run(["make", "--no-print-directory", "sequencer"], WORK / "netlist.log")
 
+    if args.notifier:
+        failures, unknown = reset_test(pdk_root, True)
+        print(f"notifier_sequence_failures = {failures}")
+        print(f"notifier_unknown_outputs = {unknown}")
+        return 0
+
     model_failures = model_bench(args.model, args.params)
-    reset_failures, unknown = reset_test(pdk_root)
+    reset_failures, unknown = reset_test(pdk_root, False)
 
     print(f"model_bench_failures = {model_failures}")
     print(f"reset_sequence_failures = {reset_failures}")

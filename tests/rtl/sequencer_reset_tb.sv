@@ -124,8 +124,13 @@ module sequencer_reset_tb;
   // window each flop is made to see the release just before or just after the
   // clock edge, by a seeded draw, through its internal reset net. The flops and
   // their nets are listed by scripts/seqbench.py in reset_flops.svh.
+  // With +notifier=1 the test does instead what a simulator that runs the
+  // cells' timing checks would do: it toggles each flop's notifier 1 ps after
+  // the later of the two edges, and the kit's flop models then hold an unknown
+  // state.
   real recovery, removal;
   int  window_releases = 0;
+  bit  notifier = 1'b0;
 
   `include "reset_flops.svh"
 
@@ -151,7 +156,20 @@ module sequencer_reset_tb;
     repeat (2 + draw(3)) @(posedge clk);
 
     // release against the next rising edge, one period ahead
-    if (in_window(offset)) begin
+    if (in_window(offset) && notifier) begin
+      window_releases++;
+      release_at = PERIOD + offset;
+      if (offset < 0.0) begin
+        #(release_at) rst_n = 1'b1;
+        #(-offset + 0.001);
+      end else begin
+        #(PERIOD);
+        #(offset) rst_n = 1'b1;
+        #0.001;
+      end
+      for (int n = 0; n < RESET_FLOPS; n++)
+        toggle_notifier(n);
+    end else if (in_window(offset)) begin
       window_releases++;
       for (int n = 0; n < RESET_FLOPS; n++) begin
         late[n] = draw(2);
@@ -209,6 +227,7 @@ module sequencer_reset_tb;
     if (!$value$plusargs("sweep_step=%f", step)) $fatal(1, "sequencer_reset_tb: no +sweep_step=NS");
     if (!$value$plusargs("recovery=%f", recovery)) $fatal(1, "sequencer_reset_tb: no +recovery=NS");
     if (!$value$plusargs("removal=%f", removal)) $fatal(1, "sequencer_reset_tb: no +removal=NS");
+    void'($value$plusargs("notifier=%d", notifier));
     $sdf_annotate(sdf, dut);
     steps = $rtoi((to - from) / step + 0.5);
 
