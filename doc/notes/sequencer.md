@@ -38,4 +38,4 @@ The unknown state spreads as follows. An x on `running` holds the asynchronous r
 
 ## 8 Stock flow
 
-`scripts/seqflow.py` takes the Yosys netlist through the kit's stock OpenROAD flow (slow and fast Liberty corners, 100 MHz, 5% derate, 100 um core). The flow inserts a `sg13g2_buf_1` on every input and output port and a repair buffer on `running`. The routed block is therefore not the netlist that the transistor benches simulate, and its slot skew has not been measured. The worst setup path runs from the falling-edge copy of slot[3] to rst_ph[3] against the 2 ns output delay of the constraints. The worst hold path runs from the ring into the slot register at the fast corner, and the synchronizer's release of the ring is timed as a recovery check.
+`scripts/seqflow.py` takes the Yosys netlist through the kit's stock OpenROAD flow (slow and fast Liberty corners, 100 MHz, 5% derate, 100 um core). The flow inserts a `sg13g2_buf_1` on rst_n and on every output, a repair buffer on `running` and five delay cells (`sg13g2_dlygate4sd3_1`) for hold repair on the synchronizer and the ring. The routed block is therefore not the netlist that the transistor benches simulate, and its slot skew has not been measured. The worst setup path runs from the falling-edge copy of slot[3] to rst_ph[3] against the 2 ns output delay of the constraints. The worst hold path runs from the ring into the slot register at the fast corner, and the synchronizer's release of the ring is timed as a recovery check.
