@@ -77,8 +77,8 @@ def route_drc(path):
 # flow
 
 def main():
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not Path(flow_home, "Makefile").exists():
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    if not Path(flow_home, "Makefile").exists():
         raise FlowError("FLOW_HOME does not hold the OpenROAD flow")
     env = dict(os.environ, TMPDIR="/tmp")
     env.setdefault("NUM_CORES", str(os.cpu_count() or 1))
