@@ -71,6 +71,10 @@ let slope = mean((vd - vd_mean) * (idiff - id_mean)) / mean((vd - vd_mean) * (vd
 let residue = idiff - id_mean - slope * (vd - vd_mean)
 let gm_d_us = slope * 1e6
 let gm_nl_pct = 100 * vecmax(abs(residue)) / (slope * 1.0)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata front_dc.dat vd idiff
 
 * headroom over the sweep
 let ymp = v(yp) - v(xgm.xsp.x) - abs(@n.xgm.xsp.xmc.nsg13_hv_nmos[vdss])

@@ -73,6 +73,10 @@ let my = mean(y)
 let mux_gain = mean((x - mx)*(y - my))/mean((x - mx)^2)
 let fit = my + mux_gain*(x - mx)
 let mux_nl_pct = vecmax(abs(y - fit))/mux_gain*100
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata mux_dc.dat x y
 if (mux_gain > 0.1) & (mux_gain < 2)
   print mux_gain mux_nl_pct
   let outp_low_v = v(outp)[0]

@@ -1,0 +1,19 @@
+# ==============================================================================
+# model.mk       model bench by hand, its parameter set and held-out run
+# ==============================================================================
+
+PYTHON ?= python3
+
+MODEL_RUN    := build/model_tt
+MODEL_PARAMS := tests/cases/model_tt.params
+
+.PHONY: model-params
+
+# model bench at tt; its parameter set is kept for the logic benches
+model-params: all
+	signoff sim signoff/mooringhold.toml model --corner tt --out $(MODEL_RUN) > $(MODEL_RUN).log 2>&1 \
+		|| { tail -n 20 $(MODEL_RUN).log; exit 1; }
+	cat $(MODEL_RUN).log
+	mkdir -p tests/cases
+	{ echo "# written by make model-params from the model bench at tt in $(MODEL_RUN), commit $$(git rev-parse --short HEAD)"; \
+	  grep -v '^#' $(MODEL_RUN)/spec/model/tt/model.params; } > $(MODEL_PARAMS)
