@@ -12,6 +12,7 @@ from .table import MeasureError
 
 SMALL_STEP = (20e-9, 40e-9)
 FULL_STEP = (60e-9, 80e-9)
+FIT_LIMIT = 0.1
 HOLD_MARGIN = 0.5e-9
 HOLD = 20e-9
 
@@ -117,6 +118,8 @@ def front_step(table):
         raise MeasureError(f"no delay and poles give the measured lag of {lag:.3g} ns")
     delay, fast, slow, share = found
     rms = math.sqrt(best / len(after))
+    if rms > FIT_LIMIT:
+        raise MeasureError(f"the step response is no delay and two poles: {rms:.3g} rms off the best fit")
     return {"front_delay_ns": delay, "front_fast_ns": fast, "front_slow_ns": slow, "front_slow_share": share,
             "front_lag_ns": lag, "front_lag_full_ns": lag_ns(table, FULL_STEP), "front_fit_rms": rms}
 
@@ -208,6 +211,19 @@ def cells(table, current, start):
     inside = table["time"] > start
     figures["out_cm_v"] = float(np.mean(0.5 * (table["outp"][inside] + table["outn"][inside])))
     return figures
+
+
+def mux_gain_in_circuit(table, start, shape):
+    """mux_o1 that matches the read-outs of a whole-circuit run, with mux_o0, o2 and o3 from shape.
+
+    Each read-out's h = cn - cp and output pin difference give one estimate.
+    """
+    found = timing.read_out(table, [one for one in timing.windows(table) if one.start >= start])
+    pairs = [(-one.held_diff, one.out) for one in found if one.chan_ok and math.isfinite(one.out) and math.isfinite(one.held_diff)]
+    if not pairs or min(abs(h) for h, _ in pairs) < 0.05:
+        raise MeasureError("the in-circuit mux gain needs read-outs of large held values")
+    estimates = [(out - shape["mux_o0"] - shape["mux_o2"] * h * h - shape["mux_o3"] * h ** 3) / h for h, out in pairs]
+    return float(np.mean(estimates))
 
 
 # ------------------------------------------------------------------------------

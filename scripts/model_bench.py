@@ -185,7 +185,7 @@ def parameters(run, drop):
     params["reset_tau_ns"] = figure(reset, "reset_tau_ns", "reset_tau")
 
     simulate(benches / "droop.sp", run / "droop", drop)
-    droop = table.read(run / "droop/droop.dat", ["vin", "outp", "outn"] + [f"{name}{k}" for name in
+    droop = table.read(run / "droop/droop.dat", ["vin", "vout", "outp", "outn", "chan0", "chan1"] + [f"{name}{k}" for name in
                        ("in", "sel", "cp", "cn", "slot", "rst_ph", "rb") for k in range(4)])
 
     def current(v):
@@ -195,10 +195,13 @@ def parameters(run, drop):
 
     mux = simulate(benches / "mux.sp", run / "mux", drop)
     params |= model.mux_transfer(table.read(run / "mux/mux_dc.dat", ["x", "y"]))
+    mux_bench_gain = params["mux_o1"]
+    params["mux_o1"] = model.mux_gain_in_circuit(droop, RAMP_START, params)
     settle_ns = 8.0 - params["select_delay_ns"]
     params["mux_tau_ns"] = model.mux_tau_ns(figure(mux, "step_mv", "mux"), figure(mux, "settle_err_uv", "mux"), settle_ns)
     diagnostics = {"gm_d_us": figure(front, "gm_d_us", "front_dc"), "front_lag_ns": step["front_lag_ns"],
-                   "front_lag_full_ns": step["front_lag_full_ns"], "mux_gain": figure(mux, "mux_gain", "mux")}
+                   "front_lag_full_ns": step["front_lag_full_ns"], "mux_gain": figure(mux, "mux_gain", "mux"),
+                   "mux_bench_o1": mux_bench_gain}
     return params, diagnostics
 
 
