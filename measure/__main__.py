@@ -5,7 +5,7 @@
 
 import sys
 
-from . import benches, table
+from . import benches, model, table
 from .table import MeasureError
 
 NEEDED = ["vin", "vout", "chan0", "chan1"] + [f"in{cell}" for cell in range(4)] + [f"sel{cell}" for cell in range(4)]
@@ -17,6 +17,7 @@ BENCHES = {
     "droop": (benches.droop, ["vin"] + [f"in{cell}" for cell in range(4)] + HELD),
     "settle": (benches.settle, NEEDED),
     "residue": (benches.residue, NEEDED),
+    "front_step": (model.front_step, ["vin", "idiff"]),
     "slots": (benches.slots, [f"{name}{k}" for name in "abepq" for k in range(4)] + ["c0", "c1", "d0", "d1"]),
 }
 

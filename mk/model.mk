@@ -17,3 +17,13 @@ model-params: all
 	mkdir -p tests/cases
 	{ echo "# written by make model-params from the model bench at tt in $(MODEL_RUN), commit $$(git rev-parse --short HEAD)"; \
 	  grep -v '^#' $(MODEL_RUN)/spec/model/tt/model.params; } > $(MODEL_PARAMS)
+
+MODEL_HELDOUT_RUN := build/model_heldout
+
+.PHONY: model-heldout
+
+# the model against a sine through the whole circuit at tt, about 16 CPU-minutes
+model-heldout: all
+	signoff sim signoff/mooringhold.toml model_heldout --corner tt --out $(MODEL_HELDOUT_RUN) \
+		> $(MODEL_HELDOUT_RUN).log 2>&1 || { tail -n 20 $(MODEL_HELDOUT_RUN).log; exit 1; }
+	cat $(MODEL_HELDOUT_RUN).log

@@ -33,7 +33,10 @@ SINE_AMPLITUDE = 0.5
 SINE_START = 50e-9
 RATE = 100e6
 
-BLOCKS = ["front_dc", "front_step", "reset_tau", "mux", "droop"]
+# held-out sine: 5 cycles in 128 read-outs, 3.90625 MHz
+HELDOUT_SAMPLES = 128
+HELDOUT_CYCLES = 5
+
 STEP = 10e-12
 
 
@@ -163,13 +166,12 @@ def run_model(folder, params, events, name, extra=()):
 # ------------------------------------------------------------------------------
 
 def cell_list():
-    """The blocks that this bench simulates: the configuration's own subcircuits are dropped from the decks."""
-    config = (ROOT / "signoff/mooringhold.toml").read_text()
-    found = re.search(r'(?ms)^\[\[bench\]\]\s*\nname\s*=\s*"model"\s*\n(.*?)(?=^\[\[|\Z)', config)
-    cells = re.search(r"cell\s*=\s*\[([^\]]*)\]", found.group(1)) if found else None
-    if not cells:
-        raise BenchError("signoff/mooringhold.toml has no model bench with a cell list")
-    return {name.strip().strip('"').lower() for name in cells.group(1).split(",") if name.strip()}
+    """The blocks that signoff supplies in $SIGNOFF_NETLIST; the decks' own copies of them are dropped."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    names = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    if not names:
+        raise BenchError("$SIGNOFF_NETLIST defines no subcircuit")
+    return names
 
 
 def parameters(run, drop):
@@ -211,26 +213,35 @@ def write_params(path, params, source):
     path.write_text("\n".join(lines) + "\n")
 
 
-def ramp(run, drop, params_file):
-    simulate(ROOT / "benches/ramp16.sp", run / "ramp16", drop)
-    data = table.read(run / "ramp16/ramp16.dat", ["vin", "vout", "chan0", "chan1"] + [f"{name}{k}" for name in
+def compare(run, drop, params_file, name, count):
+    """A whole-circuit run of the named deck, and the model on its input, slot lines and reset phases.
+
+    Returns the transistors' samples (cell, read-out time, window mean, output), the model's
+    outputs at the same read-out times, and the run's table.
+    """
+    simulate(ROOT / f"benches/{name}.sp", run / name, drop)
+    data = table.read(run / f"{name}/{name}.dat", ["vin", "vout", "chan0", "chan1"] + [f"{line}{k}" for line in
                       ("slot", "rst_ph", "in", "sel") for k in range(4)])
-    samples = model.transistor_samples(data, RAMP_START, RAMP_SAMPLES)
+    samples = model.transistor_samples(data, RAMP_START, count)
     vddl = max(float(np.max(data[f"slot{k}"])) for k in range(4))
     grid = np.arange(0, data["time"][-1], STEP)
     events = [(float(when), 0, float(value)) for when, value in zip(grid, np.interp(grid, data["time"], data["vin"]))]
     events += crossing_events(data, [f"slot{k}" for k in range(4)], 1, vddl / 2)
     events += crossing_events(data, [f"rst_ph{k}" for k in range(4)], 2, vddl / 2)
     events += [(when, 3, 0) for _, when, _, _ in samples]
-    out = run_model(run / "model", params_file, events, "ramp16")
+    out = run_model(run / "model", params_file, events, name)
     if len(out) != len(samples):
         raise BenchError(f"the model gave {len(out)} read-outs for {len(samples)}")
-    gain, _ = np.polyfit([one[2] for one in samples], [one[3] for one in samples], 1)
-    error = model.agreement_pct([one[3] for one in samples], [one[1] for one in out], gain)
     rows = [f"{1e9 * when:9.3f} {cell} {mean_in:+.6f} {value:+.6f} {mine[1]:+.6f}"
             for (cell, when, mean_in, value), mine in zip(samples, out)]
-    (run / "model/ramp16.compare").write_text("# read-out ns, cell, window mean V, transistors V, model V\n" + "\n".join(rows) + "\n")
-    return error, gain, data, samples
+    (run / f"model/{name}.compare").write_text("# read-out ns, cell, window mean V, transistors V, model V\n" + "\n".join(rows) + "\n")
+    return samples, [value for _, value, _ in out], data
+
+
+def agreement(samples, values):
+    """err_pct of the model's values against the transistors' samples, referred to the input by the transistors' gain."""
+    gain, _ = np.polyfit([one[2] for one in samples], [one[3] for one in samples], 1)
+    return model.agreement_pct([one[3] for one in samples], values, gain), float(gain)
 
 
 def sine(run, params_file, data, samples):
@@ -274,17 +285,31 @@ def sine(run, params_file, data, samples):
     return model.sfdr_db(values, SINE_CYCLES), frequency
 
 
-def main():
+def main(argv):
     run = Path(os.environ["SIGNOFF_DIR"])
     drop = cell_list()
     params, diagnostics = parameters(run, drop)
     params_file = run / "model.params"
     write_params(params_file, params, f"model bench at {os.environ.get('SIGNOFF_CORNER', '')}")
     (run / "model").mkdir(exist_ok=True)
-    error, gain, data, samples = ramp(run, drop, params_file)
-    sfdr, frequency = sine(run, params_file, data, samples)
     for name, value in diagnostics.items():
         print(f"{name} = {value:.6g}")
+
+    # held-out check: a sine through the whole circuit, which no parameter was taken from
+    if argv == ["heldout"]:
+        samples, values, _ = compare(run, drop, params_file, "sine_heldout", HELDOUT_SAMPLES)
+        error, gain = agreement(samples, values)
+        print(f"path_gain = {gain:.6g}")
+        print(f"heldout_err_pct = {error:.6g}")
+        print(f"heldout_sfdr_transistors_db = {model.sfdr_db([one[3] for one in samples], HELDOUT_CYCLES):.6g}")
+        print(f"heldout_sfdr_model_db = {model.sfdr_db(values, HELDOUT_CYCLES):.6g}")
+        return
+    if argv:
+        raise BenchError(f"unknown arguments {argv}")
+
+    samples, values, data = compare(run, drop, params_file, "ramp16", RAMP_SAMPLES)
+    error, gain = agreement(samples, values)
+    sfdr, frequency = sine(run, params_file, data, samples)
     print(f"path_gain = {gain:.6g}")
     print(f"err_pct = {error:.6g}")
     print(f"sfdr_mhz = {1e-6 * frequency:.9g}")
@@ -293,7 +318,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, MeasureError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
