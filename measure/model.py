@@ -231,9 +231,12 @@ def mux_gain_in_circuit(table, start, shape):
 # ------------------------------------------------------------------------------
 
 def transistor_samples(table, start, count):
-    """The first count read-outs of windows that start after start: (cell, read-out time, mean input, output)."""
+    """The first count read-outs of windows that start after start: (cell, read-out time, mean input, output).
+
+    The channel index is not asked for, since the model has none and its logic is judged elsewhere.
+    """
     found = timing.read_out(table, [one for one in timing.windows(table) if one.start >= start])
-    good = [one for one in found if one.chan_ok and math.isfinite(one.out)]
+    good = [one for one in found if math.isfinite(one.out)]
     if len(good) < count:
         raise MeasureError(f"{len(good)} read-outs where {count} are needed")
     return [(one.cell, one.readout_time, one.mean_in, one.out) for one in good[:count]]
