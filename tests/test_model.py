@@ -249,6 +249,12 @@ def test_agreement_known_answer():
     assert model.agreement_pct(transistor, model_values, -0.5) == pytest.approx(0.3, rel=1e-9)
 
 
+def test_agreement_worst_in_either_order():
+    transistor = [0.1, 0.2, 0.3]
+    assert model.agreement_pct(transistor, [0.102, 0.2, 0.3005], 1.0) == pytest.approx(0.2, rel=1e-9)
+    assert model.agreement_pct(transistor, [0.1005, 0.2, 0.302], 1.0) == pytest.approx(0.2, rel=1e-9)
+
+
 def test_agreement_lengths_and_values():
     with pytest.raises(MeasureError):
         model.agreement_pct([0.1, 0.2], [0.1], 0.5)
@@ -262,6 +268,15 @@ def test_sfdr_known_answer():
     n = np.arange(1024)
     values = 0.5 * np.sin(2 * np.pi * 127 * n / 1024) + 0.5e-3 * np.sin(2 * np.pi * 381 * n / 1024)
     assert model.sfdr_db(values, 127) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_sfdr_worst_spur_below_or_above():
+    n = np.arange(1024)
+    signal = 0.5 * np.sin(2 * np.pi * 127 * n / 1024)
+    low = 0.5e-3 * np.sin(2 * np.pi * 40 * n / 1024)
+    high = 0.5e-3 * np.sin(2 * np.pi * 381 * n / 1024)
+    assert model.sfdr_db(signal + low + 0.1 * high, 127) == pytest.approx(60.0, abs=1e-6)
+    assert model.sfdr_db(signal + 0.1 * low + high, 127) == pytest.approx(60.0, abs=1e-6)
 
 
 def test_sfdr_wrong_bin_and_bad_record():
