@@ -120,8 +120,8 @@ the step arrives within 0.1 ns and the rest with a time constant of about 1 ns. 
 current first dips against the step for about 0.1 ns, which two poles do not follow (fit
 residue 2.5% rms of the step at tt), and its area is kept in the lag.
 
-The front end alone leaves 0.035% of a full-scale step in the window that starts 5 ns
-after it. The design review records 0.16 to 0.25% in the first window after a full-scale
+In the window that starts 5 ns after a full-scale step, the front end alone leaves 0.002%
+of the step (front_step at tt) and the model's two poles 0.034%. The design review records 0.16 to 0.25% in the first window after a full-scale
 step (residue bench by hand, four corners, schematic), and the design note on integration a
 drift of 0.013 to 0.043% after each step (tt, schematic). Neither was rerun here. The
 front end alone shows neither, so neither comes from its own response, and the model
