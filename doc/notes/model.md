@@ -42,8 +42,8 @@ the rise of slot[k+2] plus t_sel. The outputs are out_cm plus and minus half of 
 
 The model bench (`scripts/model_bench.py`) runs the block benches below through the
 corner's header and the configured netlist, with the extracted core, and writes the
-parameters in the table. The values are those at tt (model bench by hand through
-`signoff sim` at commit 0ca9d28, 24 December 2026).
+parameters in the table. The values are those at tt, from `make model-params` at commit
+31290b6 (24 December 2026), which keeps them in `tests/cases/model_tt.params`.
 
 | Parameter | Symbol | Bench | Taken as | tt |
 |---|---|---|---|---|
@@ -81,27 +81,30 @@ through the transistors' gain, in % of full scale. The same bench runs the model
 coherent sine of 12.40234375 MHz (127 cycles in 1,024 samples at 100 MS/s, 0.5 V
 amplitude) with the last cycle's slot timing of the ramp, and prints its SFDR as sfdr_db.
 
-The table gives the model bench's figures at each corner (by hand through `signoff sim`,
-extracted core, 24 December 2026). CPU time is that of one single-threaded run while up to
-two other runs shared the machine.
+The table gives the model bench's figures at each corner, at commit 31290b6 (tt by
+`make model-params`, the other corners by hand through `signoff sim`, extracted core,
+24 December 2026). CPU time is that of one single-threaded run while two other runs shared
+the machine.
 
-| Corner | err_pct | sfdr_db | Path gain | CPU minutes | Commit |
-|---|---|---|---|---|---|
-| tt | 0.112% | 61.5 dB | 0.5728 | 4.2 | 0ca9d28 |
-| ss_cold | 0.133% | 62.6 dB | 0.5700 | 4.4 | 0ca9d28 |
-| ss_hot | 0.073% | 56.6 dB | 0.4458 | 4.0 | 0ca9d28 |
-| ff_hot | 0.066% | 58.3 dB | 0.6508 | 4.5 | 0ca9d28 |
+| Corner | err_pct | sfdr_db | Path gain | CPU minutes |
+|---|---|---|---|---|
+| tt | 0.112% | 61.5 dB | 0.5728 | 4.9 |
+| ss_cold | 0.133% | 62.6 dB | 0.5700 | 4.6 |
+| ss_hot | 0.073% | 56.6 dB | 0.4458 | 4.3 |
+| ff_hot | 0.066% | 58.3 dB | 0.6508 | 4.8 |
 
-At tt the run takes 64 s in droop, 142 s in the ramp, 18 s in the other block benches and
-24 s in Icarus.
+In an earlier run at tt with the same decks, 64 s went to droop, 142 s to the ramp, 18 s
+to the other block benches and 24 s to Icarus.
 
-The largest differences sit at the ends of the ramp. At tt the model's held differences
-lie 0.29% of a sample below the transistors' at +0.47 V and 0.10% above at -0.47 V. A line
-through the transistors' held values gives a gain 0.17% above the one that the droop run
-shows at the same DC level, and the droop run's first window after start-up holds 0.2% more
-than its later ones. The rails are still settling at that time (design note on
-integration), and the ramp's later samples see a higher gain than the droop run. The model
-has no start-up transient, so this drift stays in the agreement figure.
+The largest differences sit at the ends of the ramp. At tt the model's held difference
+lies 0.29% below the transistors' at +0.47 V and is 0.10% smaller in magnitude at -0.47 V,
+while the mux adds less than 0.05%. A line through the transistors' held values gives a
+gain 0.17% above the one that the droop run shows at the same DC level, and the droop run's
+first window after start-up holds 0.2% more than its later ones. The likely cause, not
+checked, is that the rails are still settling from start-up (design note on integration),
+so that the droop run, which ends at 117 ns, and the ramp, whose last samples lie near
+210 ns, see slightly different gains. The model has no start-up transient, so this drift
+stays in the agreement figure.
 
 ## 5 Spurious-free range
 
