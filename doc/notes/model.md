@@ -62,15 +62,17 @@ parameters in the table. The values are those at tt, from `make model-params` at
 | mux_tau_ns | tau_m | mux | the error left 8 ns after select, as a time constant from the select gate | 0.62 ns |
 
 The third-order term is the transconductor's own, from its DC sweep, and it sets the
-model's spurious-free range (section 5). The mux's linear gain is the only figure taken
-from the sampler's read-outs, because the mux bench biases the mux from its own reference
-and reads a gain 0.14% below the sampler's at tt (0.8160 against 0.8171). Its shape and
-settling stay with the mux bench.
+model's spurious-free range (section 5). The droop run gives the cells, edges and hold, and
+also the mux's linear gain, from its read-outs, because the mux bench biases the mux from
+its own reference and reads a gain 0.14% below the sampler's at tt (0.8160 against
+0.8171). The mux's shape and settling stay with the mux bench. Each cell's capacitance is
+taken with that cell's own measured window, so a window that is short or long stays out of
+the capacitance.
 
 ## 4 Agreement with the transistors
 
-The model bench compares the model with the whole sampler on a 16-step ramp (benches
-`ramp16.sp`): -0.5 V to +0.5 V in steps of 62.5 mV, one a slot, each 100 ps long and
+The model bench compares the model with the whole sampler on a 16-step ramp (bench
+ramp16): -0.5 V to +0.5 V in steps of 62.5 mV, one a slot, each 100 ps long and
 6 ns after a clock edge, so that every sampled window holds one step. The sampler takes its
 slot lines from the stand-in slot sources through kit buffers (design note on integration)
 and simulates the extracted core. The model is driven by the same input, at 10 ps
