@@ -66,8 +66,10 @@ model's spurious-free range (section 5). The droop run gives the cells, edges an
 also the mux's linear gain, from its read-outs, because the mux bench biases the mux from
 its own reference and reads a gain 0.14% below the sampler's at tt (0.8160 against
 0.8171). The mux's shape and settling stay with the mux bench. Each cell's capacitance is
-taken with that cell's own measured window, so a window that is short or long stays out of
-the capacitance.
+taken with that cell's own window, measured between handover midpoints, so a long or short
+window enters it only as far as the midpoint misses the edge that the charge sees. In the
+planted fault's droop run at tt (section 7), cell 0's window read 5.1% long and its
+capacitance 4.2% high.
 
 ## 4 Agreement with the transistors
 
