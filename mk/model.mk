@@ -22,7 +22,7 @@ MODEL_HELDOUT_RUN := build/model_heldout
 
 .PHONY: model-heldout
 
-# the model against a sine through the whole circuit at tt, about 16 CPU-minutes
+# the model against a sine through the whole circuit at tt, about 17 CPU-minutes
 model-heldout: all
 	signoff sim signoff/mooringhold.toml model_heldout --corner tt --out $(MODEL_HELDOUT_RUN) \
 		> $(MODEL_HELDOUT_RUN).log 2>&1 || { tail -n 20 $(MODEL_HELDOUT_RUN).log; exit 1; }
