@@ -38,11 +38,13 @@ pending:
 # ramp at typical, with its transfer plot
 ramp-plot: all
 	signoff sim signoff/mooringhold.toml ramp --corner tt --out build/ramp_tt
-	$(PYTHON) scripts/plot_ramp.py build/ramp_tt/spec/ramp/tt/ramp.dat build/ramp_tt.png
+	$(PYTHON) scripts/plot_ramp.py build/ramp_tt/spec/ramp/tt/ramp.dat build/ramp_tt.png \
+		"make ramp-plot at $$(git rev-parse --short HEAD)"
 
 # README and datasheet tables from the sign-off report in REPORT
 results: deps
 	$(PYTHON) scripts/results_table.py $(REPORT) README.md
+	$(PYTHON) scripts/datasheet_tables.py $(REPORT) doc/datasheet.rst
 
 clean:
 	rm -rf build

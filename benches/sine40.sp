@@ -4,7 +4,7 @@
 * ==============================================================================
 
 .param vdd=3.3 vddl=1.2 vcm=1.5 duty=0.5
-.param tclk=1n trel=15n
+.param tclk=1n trel=15n fsig=40meg
 
 .include fixture.inc
 .include slots.inc
@@ -12,9 +12,9 @@
 * the sampler with slot sources through kit buffers
 XDUT vdd vddl 0 inp inn vcm clk rst_n outp outn chan0 chan1 mooringhold_sources
 
-* +0.4 V and -0.4 V for five slots each, then a 0.4 V 40 MHz sine
+* +0.4 V and -0.4 V for five slots each, then a 0.4 V sine at fsig
 VDC vdc 0 PWL(0 0.4 100.5n 0.4 100.6n -0.4 150.5n -0.4 150.6n 0)
-VSINE vsine 0 SIN(0 0.4 40meg 150.6n)
+VSINE vsine 0 SIN(0 0.4 {fsig} 150.6n)
 BDIFF vdiff 0 V=v(vdc)+v(vsine)
 
 .control

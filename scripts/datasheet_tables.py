@@ -4,6 +4,8 @@
 # ==============================================================================
 """datasheet_tables.py REPORT TARGET.rst: rewrites the marked tables of the datasheet.
 
+With --name REPORT in place of the two arguments it prints how the tables name the run.
+
 REPORT is a run folder of signoff run (build/signoff/mooringhold, with the ci_times.txt
 that .ci/run writes) or of signoff sim (with the sim_facts.txt that make datasheet-sim
 writes). spec/table.md and spec/values.csv give the rows, and the run folders under spec/
@@ -13,6 +15,7 @@ the netlist that each bench simulated and the figures that no row reads.
 import csv
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -75,8 +78,11 @@ def statuses(report):
     """Each row's limit, worst figure, unit, place and status from spec/table.md, by row name."""
     known = results_table.rows()
     by_about = {row.get("about", name): name for name, row in known.items()}
+    path = report / "spec" / "table.md"
+    if not path.is_file():
+        raise SystemExit(f"datasheet_tables: no {path}")
     found = {}
-    for about, limit, worst, unit, where, _, _, status in results_table.markdown_rows(report / "spec" / "table.md"):
+    for about, limit, worst, unit, where, _, _, status in results_table.markdown_rows(path):
         if about not in by_about:
             raise SystemExit(f"datasheet_tables: no row of the configuration reads '{about}'")
         found[by_about[about]] = {"limit": limit, "worst": worst, "unit": unit, "where": where, "status": status}
@@ -96,22 +102,28 @@ def bench_figures(report, bench, corner):
     return figures
 
 
-def netlist(report, bench):
-    """Which netlist the bench's runs simulated: the drawn cells extracted, the rest schematic."""
-    if bench in COMMAND_SOURCES:
-        return COMMAND_SOURCES[bench]
-    cells = sorted((report / "spec" / bench).glob("*/cells.spice")) if (report / "spec" / bench).is_dir() else []
-    if not cells:
+def simulated(paths):
+    """The netlist that runs simulated, from the cells.spice that signoff wrote for each."""
+    paths = list(paths)
+    if not paths:
         return ""
     drawn = set()
-    for path in cells:
-        for line in path.read_text(errors="replace").split("\n")[:50]:
+    for path in paths:
+        for line in Path(path).read_text(errors="replace").split("\n")[:50]:
             match = EXTRACTED.match(line)
             if match:
                 drawn.add(match.group(1))
     if drawn:
         return f"{', '.join(sorted(drawn))} extracted, the rest schematic"
     return "schematic"
+
+
+def netlist(report, bench):
+    """Which netlist the bench's runs simulated: the drawn cells extracted, the rest schematic."""
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
+    folder = report / "spec" / bench
+    return simulated(sorted(folder.glob("*/cells.spice")) if folder.is_dir() else [])
 
 
 # ------------------------------------------------------------------------------
@@ -122,8 +134,18 @@ def list_table(header, rows, widths):
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
     for row in [header] + rows:
         for index, cell in enumerate(row):
-            lines.append(f"   {'*' if index == 0 else ' '} - {cell if cell != '' else ' '}")
+            lines.append(f"   {'*' if index == 0 else ' '} -" + (f" {cell}" if cell != "" else ""))
     return lines
+
+
+def paragraph(text):
+    return textwrap.wrap(text, 96) + [""]
+
+
+def measured_by(report, bench):
+    """The bench and, where its runs are in the report, the netlist that they simulated."""
+    source = netlist(report, bench)
+    return f"the {bench} bench ({source})" if source else f"the {bench} bench, which this run did not run"
 
 
 def number(value, digits=4):
@@ -155,9 +177,9 @@ def electrical(report, name):
         where = f"{bench}, {entry['where']}" if measured and entry["where"] else bench
         source = netlist(report, bench) if measured else COMMAND_SOURCES.get(bench, "")
         rows.append([f"``{row_name}``", limit, typical or "", worst, row.get("unit", ""), where, source, status])
-    intro = [f"The table gives each row's limit, its figure at tt and its worst figure over the corners "
-             f"and samples that the row names, from {name}. A row that this run did not measure is "
-             f"marked so and has no figure.", ""]
+    intro = paragraph(f"The table gives each row's limit, its figure at tt and its worst figure over the corners "
+                      f"and samples that the row names, from {name}. A row that this run did not measure is "
+                      f"marked so and has no figure.")
     return intro + list_table(["row", "limit", "typical", "worst", "unit", "bench, worst at", "netlist", "status"],
                               rows, [18, 14, 9, 9, 6, 16, 16, 12])
 
@@ -177,8 +199,21 @@ def corner_table(report, name, bench, figures, intro):
     for figure, label, unit in figures:
         cells = [number(None if runs[corner] is None else runs[corner].get(figure)) for corner in CORNERS]
         rows.append([label, unit] + cells)
-    text = [intro.format(run=name, netlist=netlist(report, bench) or NOT_MEASURED), ""]
+    text = paragraph(intro.format(run=name, bench=measured_by(report, bench)))
     return text + list_table(["figure", "unit"] + list(CORNERS), rows, [40, 8] + [13] * len(CORNERS))
+
+
+def steps(report, name):
+    known = results_table.rows()
+    found = values(report)
+    rows = []
+    for row_name in ("step_error", "step_tail", "reset_residue"):
+        by_corner = {where: value for where, value in found.get(row_name, [])}
+        cells = [f"{float(by_corner[corner]):.4g}" if corner in by_corner else NOT_MEASURED for corner in CORNERS]
+        rows.append([f"``{row_name}``", limit_text(known[row_name])] + cells)
+    intro = paragraph(f"The table gives the step figures at each corner, in % of full scale referred to the "
+                      f"input, from {measured_by(report, 'residue')}, of {name}.")
+    return intro + list_table(["row", "limit"] + list(CORNERS), rows, [20, 14] + [13] * len(CORNERS))
 
 
 def window(report, name):
@@ -187,9 +222,9 @@ def window(report, name):
                ("window_late_share_pct", "change, share of the held value", "%"),
                ("window_late_pct", "change, referred to the input", "% FS")]
     intro = ("The table gives cell 2's held value at +0.5 V differential input when its window ends 50 ps "
-             "late, against the same run with the window on time, at each corner. The window bench "
-             "({netlist}) moves the slot edge that ends the window, so both the N-steer driver that opens "
-             "the next cell and the one that closes this cell start 50 ps later. Figures are from {run}.")
+             "late, against the same run with the window on time, at each corner, from {bench}, of {run}. "
+             "The bench moves the slot edge that ends the window, so the N-steer driver that closes this "
+             "cell and the one that opens the next both switch 50 ps later.")
     return corner_table(report, name, "window", figures, intro)
 
 
@@ -200,8 +235,8 @@ def input_capacitance(report, name):
     intro = ("The table gives the capacitance seen at each input pin in each phase of cell 0, at "
              "+0.5 V differential input, at each corner. Each figure is the charge drawn through the pin's "
              "50 ohm source by a 20 mV step (rising and falling edge, of opposite sign at the two pins), "
-             "less the charge of the same interval in a run without the step, over the step. The window "
-             "bench ({netlist}) measures it, from {run}.")
+             "less the charge of the same interval in a run without the step, over the step. It comes from "
+             "{bench}, of {run}.")
     return corner_table(report, name, "window", figures, intro)
 
 
@@ -217,7 +252,7 @@ def noise(report, name):
                ("noise_pct", "one sample, all three", "% FS")]
     intro = ("The table gives the noise estimate at each corner, every figure but the first three "
              "referred to the input. ngspice has no periodic noise analysis and its devices are silent "
-             "in a transient, so the noise bench ({netlist}) runs three .noise analyses at the operating "
+             "in a transient, so {bench} runs three .noise analyses at the operating "
              "point: the front end into one cell's conducting steering pair, weighted by the 10 ns window "
              "(sin(pi f T)/(pi f T) squared, 1 kHz to 10 GHz), the held difference of a cell in reset "
              "(its kT/C, 1 kHz to 100 GHz), and the mux output with a held channel shown (1 kHz to "
@@ -244,9 +279,10 @@ def power(report, name):
     rest = None if whole is None or sum_blocks is None else whole - sum_blocks
     rows.append(["whole circuit, power row (ramp bench)", "vdd, vddl", number(whole, 3)])
     rows.append(["rest: sequencer, clock cell and the difference between the benches", "vddl, vdd", number(rest, 2)])
-    intro = [f"The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) and "
-             f"100 MS/s, from the window bench ({netlist(report, 'window') or NOT_MEASURED}), which feeds each "
-             f"block from its own supply, and the whole circuit's from the ramp bench, both from {name}.", ""]
+    intro = paragraph(f"The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) "
+                      f"and 100 MS/s, from {measured_by(report, 'window')}, which feeds each block from its own "
+                      f"supply, and the whole circuit's from the power row of {measured_by(report, 'ramp')}, "
+                      f"both of {name}.")
     return intro + list_table(["block", "supply", "power (mW)"], rows, [60, 15, 15])
 
 
@@ -264,13 +300,16 @@ def main(report, target):
     name = run_name(report)
     text = target.read_text()
     for section, make in (("electrical", electrical), ("window", window), ("input capacitance", input_capacitance),
-                          ("noise", noise), ("power", power)):
+                          ("steps", steps), ("noise", noise), ("power", power)):
         text = replace(text, section, make(report, name))
     target.write_text(text)
     print(f"datasheet_tables: {target} from {report}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: datasheet_tables.py REPORT TARGET.rst")
-    main(*sys.argv[1:])
+    if len(sys.argv) == 3 and sys.argv[1] == "--name":
+        print(run_name(Path(sys.argv[2])))
+    elif len(sys.argv) == 3:
+        main(*sys.argv[1:])
+    else:
+        sys.exit("usage: datasheet_tables.py REPORT TARGET.rst, or datasheet_tables.py --name REPORT")

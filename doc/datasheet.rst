@@ -1,0 +1,372 @@
+.. ==============================================================================
+.. datasheet.rst      mooringhold integrating sample-and-hold datasheet
+.. ==============================================================================
+
+=====================================================
+mooringhold four-way integrating sample-and-hold
+=====================================================
+
+1 Description
+=============
+
+mooringhold is a four-way time-interleaved integrating sample-and-hold for IHP SG13G2. It
+samples a 1 V differential input at 100 MS/s aggregate and is the acquisition front end of an
+industrial and automotive data-acquisition chip. The analog blocks use sg13_hv devices at 3.0
+to 3.6 V and cap_cmim capacitors, and the phase sequencer uses the kit's standard cells at
+1.08 to 1.32 V.
+
+A regulated triode transconductor turns the input into a pair of currents. Current-steering
+switches pour them into one of four discharged capacitor cells for one 10 ns slot, so each held
+value is the mean of the input over its window. An early or late window edge therefore moves
+the held value by the input times the edge error over 10 ns, whatever the input's slope, and
+the input sees only the transconductor's gates in every slot. Common mode is held by fixed
+current sources ratioed to the bias generator, without feedback. A source-follower mux shows
+each cell for 10 ns into 1 pF.
+
+1.1 Block diagram
+-----------------
+
+The signal path and its control are shown below.
+
+::
+
+                vcm                       cmsource (I_P, from bias)
+                 |                          zp   zn
+    inp --+      |                           |    |      P-steer, N-steer, reset
+    inn --+-> [ gm ] --yp,yn--> [ core: 4 x cell ] --cp0..3,cn0..3--> [ mux ] --> outp, outn
+               regulated           2 pF caps, steering, reset      followers, select    1 pF each
+               triode pair                ^     ^    ^                    ^
+     [ bias ] -> nb, pb, pcm, vds         |     |    |                    |
+     [ levels ] -> vhn, vlp, vrst --> [ driver x 16 ] <-- slot[3:0], rst_ph[3:0] <-- [ sequencer ] <-- clk, rst_n
+                                                                                      (kit cells, vddl)
+
+1.2 Netlists behind the figures
+-------------------------------
+
+Only the core, the four capacitor cells with their steering and reset switches, is drawn.
+Benches simulate it extracted from its layout with capacitance only, and every other block as
+its schematic with estimated wire loads. The sign-off table reads "on the schematic" for every
+row, including rows whose benches simulate the extracted core, so the netlist column of the
+tables below is read from the cells that each run simulated. No figure in section 4 comes
+from the real-number model except the rows of the model itself.
+
+2 Pins
+======
+
+The IP has the pins in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 22 50
+
+   * - pin
+     - type
+     - range
+     - function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply of the sequencer and the level shifters
+   * - vss
+     - ground
+     - 0 V
+     - ground and substrate
+   * - inp, inn
+     - analog input
+     - vcm +- 0.25 V
+     - differential input, 1 V full scale
+   * - vcm
+     - analog input
+     - 1.5 V +- 50 mV
+     - input common-mode reference, also feeds the bias replica
+   * - clk
+     - logic input
+     - vddl
+     - 100 MHz slot clock, duty 45 to 55%
+   * - rst_n
+     - logic input
+     - vddl
+     - sequencer reset, active low
+   * - outp, outn
+     - analog output
+     - 1.4 to 2.2 V
+     - channel shown in the current slot, outp - outn rising with inp - inn
+   * - chan[1:0]
+     - logic output
+     - vddl
+     - index of the channel shown at outp and outn
+
+The first held value after rst_n is released is not valid, because its window starts while
+the shared transconductor nodes still settle from reset.
+
+3 Operating conditions
+======================
+
+The IP is specified over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - analog supply vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - logic supply vddl
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - input common mode vcm
+     - 1.45
+     - 1.5
+     - 1.55
+     - V
+   * - differential input inp - inn
+     - -0.5
+     -
+     - 0.5
+     - V
+   * - clock frequency (100 MS/s aggregate)
+     -
+     - 100
+     -
+     - MHz
+   * - clock duty
+     - 45
+     - 50
+     - 55
+     - %
+   * - load on outp and on outn
+     -
+     - 1
+     -
+     - pF
+
+The benches feed each input from vcm through 50 ohm and the clock through a kit inverter with
+100 ps edges. The corners of the table below are those of every figure in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 15 15 25
+
+   * - corner
+     - MOS
+     - vdd
+     - vddl
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - worst case
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 125 C
+     - best case
+
+4 Electrical characteristics
+============================
+
+Each row is a row of the sign-off, which holds its figure to the limit at every corner that
+the row names. Percentages are of the 1 V differential full scale and referred to the input.
+A missed row is shown as missed with its figure, and rows whose benches are not built yet are
+shown as not measured.
+
+.. begin electrical: written by make datasheet from the sign-off report
+
+Not written yet: run make datasheet with REPORT set to a sign-off run.
+
+.. end electrical: written by make datasheet from the sign-off report
+
+4.1 Held value against window timing
+------------------------------------
+
+The window bench feeds the front end, the core, the mux and the sixteen switch drivers, each
+from its own supply, with the slot and reset lines from sources through kit buffers with
+100 ps edges, and loads the outputs with 1 pF. It runs twice in one deck. In the second run
+the slot edge that ends cell 2's window comes 50 ps late, which moves the turn-off of cell 2's
+steering switches and the turn-on of cell 3's together, as a late clock edge does.
+
+.. begin window: written by make datasheet from the sign-off report
+
+Not written yet: run make datasheet with REPORT set to a sign-off run.
+
+.. end window: written by make datasheet from the sign-off report
+
+The held value grows by the window's extra length over its 10 ns, so a held value at full
+scale moves by about 0.25% of full scale for 50 ps. A track-and-hold at DC input would not
+move, and at a full-scale 40 MHz input it would move by up to the slope times 50 ps, about
+0.6% of full scale. The window_late row holds the figure between 0.2 and 0.3% at every corner.
+
+4.2 Input capacitance
+---------------------
+
+The second run of the window bench also steps both inputs by 20 mV of opposite sign in the
+reset, integrate and hold slots of cell 0, and compares the charge drawn through each 50 ohm
+source with the first run's.
+
+.. begin input capacitance: written by make datasheet from the sign-off report
+
+Not written yet: run make datasheet with REPORT set to a sign-off run.
+
+.. end input capacitance: written by make datasheet from the sign-off report
+
+The input sees the transconductor's triode gates and their wiring, whose drains the boosters
+hold still, so the capacitance does not follow the phase. The capacitance at inp and inn
+differs by a few femtofarads at full-scale input, because the two triode gates then sit
+0.5 V apart.
+
+4.3 Step response and reset residue
+-----------------------------------
+
+The residue bench changes the input from +0.5 V to -0.5 V differential and back, nine slots
+apart, with the sequencer's transistor netlist at 45% clock duty. Its step error is the read-out of
+the first window after a step against the settled read-outs of that cell at the new level,
+its tail the largest drift of one cell's read-outs at one level, and its residue what is left
+of the previous sample on the held nodes just before a window.
+
+.. begin steps: written by make datasheet from the sign-off report
+
+Not written yet: run make datasheet with REPORT set to a sign-off run.
+
+.. end steps: written by make datasheet from the sign-off report
+
+4.4 Noise
+---------
+
+The noise figures are estimates. ngspice has no periodic noise analysis, so the sampled noise
+is built from .noise analyses at the operating point and is not a transient noise run.
+
+.. begin noise: written by make datasheet from the sign-off report
+
+Not written yet: run make datasheet with REPORT set to a sign-off run.
+
+.. end noise: written by make datasheet from the sign-off report
+
+The front end dominates. Its boosters' input noise reaches the triode drains, whose
+conductance is about four times the pair's transconductance, so the boosters set most of the
+front end's density. The kit's rppd resistors make thermal noise in .noise (a 17 kohm rppd
+against 1 Mohm gave 16.7 nV/rtHz, as 4kTR predicts, run by hand), and the noise bench asks for
+the Sparse solver, because KLU breaks .noise. The estimate leaves out the clock's jitter,
+the input source and anything after outp and outn.
+
+4.5 Power
+---------
+
+.. begin power: written by make datasheet from the sign-off report
+
+Not written yet: run make datasheet with REPORT set to a sign-off run.
+
+.. end power: written by make datasheet from the sign-off report
+
+The front end's figure includes the mean load of the N-steer and P-steer drivers on the vhn
+and vlp rails, which the levels block supplies. The window bench leaves out the sequencer and
+takes the slot lines from kit buffers, whose supply is not counted.
+
+5 Timing
+========
+
+All edges derive from the rising edge of clk except the end of each reset phase, which
+follows the falling edge. Cell k is reset in the first half of slot k, integrates in slot k+1,
+holds in slots k+2 and k+3, and is shown by the mux during slot k+2. The phase diagram below
+gives one 40 ns cycle.
+
+::
+
+    clk      _/~~~~\__/~~~~\__/~~~~\__/~~~~\__/~~~~\__/~~~~\__
+    slot     |   0    |   1    |   2    |   3    |   0    |   1    |
+    cell 0   | reset  | integ  | shown  | hold   | reset  | integ  |
+    cell 1   | hold   | reset  | integ  | shown  | hold   | reset  |
+    cell 2   | shown  | hold   | reset  | integ  | shown  | hold   |
+    cell 3   | integ  | shown  | hold   | reset  | integ  | shown  |
+    out      | cell 2 | cell 3 | cell 0 | cell 1 | cell 2 | cell 3 |
+
+A cell's reset switches conduct in the first half of its reset slot, and its held nodes then
+float at the reset level until its window opens. A shown cell is holding, and outp - outn is
+read 8 ns after its select edge.
+
+The table gives the controls of cell k.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - control
+     - active
+     - edge rule
+   * - reset, rst_ph[k]
+     - first half of slot k
+     - at least 4.5 ns at 45% clock duty, and off before cell k's steering turns on
+   * - N-steer and P-steer
+     - slot k+1
+     - cell k's switches turn on as cell k-1's turn off; the window edge is the midpoint of
+       that handover
+   * - select, sel[k]
+     - slot k+2
+     - break before make between channels; the output is settled to 0.1% of full scale
+       8 ns after the select edge (row mux_settling)
+   * - chan[1:0]
+     - slot k+2
+     - equals k while cell k is shown
+
+6 Typical characteristics
+=========================
+
+Each plot names its run and its netlist in its title.
+
+The transfer and INL of the ramp at tt are shown below, from the ramp run at tt of the CI run
+of commit 01ab2d0 (extracted core, the rest schematic). That plot's title still reads
+"schematic", which is wrong for its run. Its generator now reads the netlist from the run, and
+make datasheet-plots redraws it from the ramp of the next CI run.
+
+.. image:: ramp_tt.png
+   :width: 90%
+
+The gain against input frequency is shown beside the boxcar response below, from the sine
+bench at tt at four input frequencies (make gain-plot, run by hand).
+
+.. image:: gain_tt.png
+   :width: 90%
+
+The mux output after each select edge is shown below, from the settle bench at tt (make
+settle-plot, run by hand).
+
+.. image:: settle_tt.png
+   :width: 90%
+
+The drawn core is shown below (make layout-plot).
+
+.. image:: core_layout.png
+   :width: 70%
