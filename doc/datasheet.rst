@@ -217,7 +217,8 @@ The window bench feeds the front end, the core, the mux and the sixteen switch d
 from its own supply, with the slot and reset lines from sources through kit buffers with
 100 ps edges, and loads the outputs with 1 pF. It runs twice in one deck. In the second run
 the slot edge that ends cell 2's window comes 50 ps late, which moves the turn-off of cell 2's
-steering switches and the turn-on of cell 3's together, as a late clock edge does.
+steering switches and the turn-on of cell 3's together, as a late clock edge does. Cell 2's
+held value is read at the end of its hold.
 
 .. begin window: written by make datasheet from the sign-off report
 
@@ -233,9 +234,12 @@ move, and at a full-scale 40 MHz input it would move by up to the slope times 50
 4.2 Input capacitance
 ---------------------
 
-The second run of the window bench also steps both inputs by 20 mV of opposite sign in the
+The second run of the window bench also pulses both inputs by 20 mV of opposite sign in the
 reset, integrate and hold slots of cell 0, and compares the charge drawn through each 50 ohm
-source with the first run's.
+source in the 2 ns after each edge with the first run's. The pulses come after cell 2's
+window and return before its held value is read. A pulse before that window moved the held
+value by 4% of the late-window figure, and with the pulses placed as they are the figure at tt
+was the same with and without them (1744.0 uV, runs by hand).
 
 .. begin input capacitance: written by make datasheet from the sign-off report
 
@@ -301,7 +305,7 @@ takes the slot lines from kit buffers, whose supply is not counted.
 All edges derive from the rising edge of clk except the end of each reset phase, which
 follows the falling edge. Cell k is reset in the first half of slot k, integrates in slot k+1,
 holds in slots k+2 and k+3, and is shown by the mux during slot k+2. The phase diagram below
-gives one 40 ns cycle.
+gives a cycle and a half.
 
 ::
 
@@ -355,13 +359,16 @@ make datasheet-plots redraws it from the ramp of the next CI run.
    :width: 90%
 
 The gain against input frequency is shown beside the boxcar response below, from the sine
-bench at tt at four input frequencies (make gain-plot, run by hand).
+bench at tt at 10, 25, 40 and 49 MHz (signoff sim by hand with the deck of commit 176b2e7, as
+make gain-plot runs it). The 0.5 dB lines are the limits of the gain_40mhz row.
 
 .. image:: gain_tt.png
    :width: 90%
 
-The mux output after each select edge is shown below, from the settle bench at tt (make
-settle-plot, run by hand).
+The mux output after each select edge of full-scale steps between consecutive channels is
+shown below, from the settle bench at tt (signoff sim by hand at commit 176b2e7, as make
+settle-plot runs it). Each trace is taken against its own value 9 ns after the select edge,
+and the red line marks the read-out at 8 ns.
 
 .. image:: settle_tt.png
    :width: 90%

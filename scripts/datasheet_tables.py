@@ -234,8 +234,8 @@ def input_capacitance(report, name):
                for phase, words in (("reset", "in reset"), ("integrate", "integrating"), ("hold", "holding"))]
     intro = ("The table gives the capacitance seen at each input pin in each phase of cell 0, at "
              "+0.5 V differential input, at each corner. Each figure is the charge drawn through the pin's "
-             "50 ohm source by a 20 mV step (rising and falling edge, of opposite sign at the two pins), "
-             "less the charge of the same interval in a run without the step, over the step. It comes from "
+             "50 ohm source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), "
+             "less the charge of the same interval in a run without the pulse, over the step. It comes from "
              "{bench}, of {run}.")
     return corner_table(report, name, "window", figures, intro)
 

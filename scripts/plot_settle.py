@@ -4,9 +4,10 @@
 # ==============================================================================
 """plot_settle.py SETTLE.dat OUT.png RUN: the output after each select edge of the settle bench.
 
-Each trace is the differential output less its value 9.5 ns after the select edge, referred
-to the input through the read-out gain, over the alternating full-scale steps. RUN names the
-run in the title; the netlist is read from the cells.spice beside SETTLE.dat.
+Each trace is the differential output less its value 9 ns after the select edge, before the
+next select starts to move it, referred to the input through the read-out gain, over the
+alternating full-scale steps. RUN names the run in the title; the netlist is read from the
+cells.spice beside SETTLE.dat.
 """
 
 import sys
@@ -24,7 +25,7 @@ from datasheet_tables import simulated  # noqa: E402
 from measure import benches, fit, table, timing  # noqa: E402
 from measure.__main__ import NEEDED  # noqa: E402
 
-START, STOP, REFERENCE = 52e-9, 122e-9, 9.5e-9
+START, STOP, REFERENCE = 52e-9, 122e-9, 9e-9
 
 
 def main(source, target, run):
