@@ -213,7 +213,7 @@ Not written yet: run make datasheet with REPORT set to a sign-off run.
 4.1 Held value against window timing
 ------------------------------------
 
-The window bench feeds the front end, the core, the mux and the sixteen switch drivers, each
+The blocks bench feeds the front end, the core, the mux and the sixteen switch drivers, each
 from its own supply, with the slot and reset lines from sources through kit buffers with
 100 ps edges, and loads the outputs with 1 pF. It runs twice in one deck. In the second run
 the slot edge that ends cell 2's window comes 50 ps late, which moves the turn-off of cell 2's
@@ -234,7 +234,7 @@ move, and at a full-scale 40 MHz input it would move by up to the slope times 50
 4.2 Input capacitance
 ---------------------
 
-The second run of the window bench also pulses both inputs by 20 mV of opposite sign in the
+The second run of the blocks bench also pulses both inputs by 20 mV of opposite sign in the
 reset, integrate and hold slots of cell 0, and compares the charge drawn through each 50 ohm
 source in the 2 ns after each edge with the first run's. The pulses come after cell 2's
 window and return before its held value is read. A pulse before that window moved the held
@@ -296,7 +296,7 @@ Not written yet: run make datasheet with REPORT set to a sign-off run.
 .. end power: written by make datasheet from the sign-off report
 
 The front end's figure includes the mean load of the N-steer and P-steer drivers on the vhn
-and vlp rails, which the levels block supplies. The window bench leaves out the sequencer and
+and vlp rails, which the levels block supplies. The blocks bench leaves out the sequencer and
 takes the slot lines from kit buffers, whose supply is not counted.
 
 5 Timing

@@ -16,13 +16,13 @@ GAIN_FREQUENCIES := 10e6,25e6,40e6,49e6
 datasheet: deps
 	$(PYTHON) scripts/datasheet_tables.py $(REPORT) $(DATASHEET)
 
-# The window and noise benches at their rows' corners by hand (about 8 CPU-minutes),
+# The blocks and noise benches at their rows' corners by hand (about 8 CPU-minutes),
 # and the tables from that run. A missed row is printed in the tables, so the
 # exit status of signoff sim is logged and not acted on; a missing figure fails.
 datasheet-sim: all
-	signoff sim signoff/mooringhold.toml window noise -j 2 --out $(DATASHEET_RUN) > $(DATASHEET_RUN).log 2>&1; \
+	signoff sim signoff/mooringhold.toml blocks noise -j 2 --out $(DATASHEET_RUN) > $(DATASHEET_RUN).log 2>&1; \
 		echo "signoff sim exit status $$?" >> $(DATASHEET_RUN).log
-	printf 'date=%s commit=%s benches=window,noise\n' "$$(date -u +%F)" "$$(git rev-parse --short HEAD)" \
+	printf 'date=%s commit=%s benches=blocks,noise\n' "$$(date -u +%F)" "$$(git rev-parse --short HEAD)" \
 		> $(DATASHEET_RUN)/sim_facts.txt
 	$(PYTHON) scripts/datasheet_tables.py $(DATASHEET_RUN) $(DATASHEET)
 

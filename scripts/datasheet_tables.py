@@ -225,7 +225,7 @@ def window(report, name):
              "late, against the same run with the window on time, at each corner, from {bench}, of {run}. "
              "The bench moves the slot edge that ends the window, so the N-steer driver that closes this "
              "cell and the one that opens the next both switch 50 ps later.")
-    return corner_table(report, name, "window", figures, intro)
+    return corner_table(report, name, "blocks", figures, intro)
 
 
 def input_capacitance(report, name):
@@ -237,7 +237,7 @@ def input_capacitance(report, name):
              "50 ohm source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), "
              "less the charge of the same interval in a run without the pulse, over the step. It comes from "
              "{bench}, of {run}.")
-    return corner_table(report, name, "window", figures, intro)
+    return corner_table(report, name, "blocks", figures, intro)
 
 
 def noise(report, name):
@@ -262,7 +262,7 @@ def noise(report, name):
 
 
 def power(report, name):
-    run = bench_figures(report, "window", "tt")
+    run = bench_figures(report, "blocks", "tt")
     found = values(report)
     total = [float(value) for where, value in found.get("power", []) if re.match(r"tt\b", where)]
     blocks = [("power_front_mw", "bias, transconductor, common-mode source, levels, with the drivers' rail loads", "vdd"),
@@ -280,7 +280,7 @@ def power(report, name):
     rows.append(["whole circuit, power row (ramp bench)", "vdd, vddl", number(whole, 3)])
     rows.append(["rest: sequencer, clock cell and the difference between the benches", "vddl, vdd", number(rest, 2)])
     intro = paragraph(f"The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) "
-                      f"and 100 MS/s, from {measured_by(report, 'window')}, which feeds each block from its own "
+                      f"and 100 MS/s, from {measured_by(report, 'blocks')}, which feeds each block from its own "
                       f"supply, and the whole circuit's from the power row of {measured_by(report, 'ramp')}, "
                       f"both of {name}.")
     return intro + list_table(["block", "supply", "power (mW)"], rows, [60, 15, 15])

@@ -22,7 +22,7 @@ def about(name):
     return row.get("about", name)
 
 
-def write_report(folder, table_rows, values, logs, facts="date=2026-12-24 commit=abc1234 benches=window,noise"):
+def write_report(folder, table_rows, values, logs, facts="date=2026-12-24 commit=abc1234 benches=blocks,noise"):
     spec = folder / "spec"
     spec.mkdir(parents=True)
     (spec / "table.md").write_text(HEADER + "".join(table_rows))
@@ -41,8 +41,8 @@ def report(tmp_path):
     rows = [f"| {about('window_late')} | at least 0.2, at most 0.3 | 0.31 | % | ss_hot | 0.24 | 0.31 | missed on the schematic |\n",
             f"| {about('input_noise')} | at most 0.11 | 0.05 | % | tt | 0.05 | 0.05 | met on the schematic |\n"]
     values = ["window_late,tt,0.24,%,schematic\n", "window_late,ss_hot,0.31,%,schematic\n", "input_noise,tt,0.05,%,schematic\n"]
-    logs = {("window", "tt"): ("window_late_pct = 2.4e-01\nheld_gain = 7.0e-01\ncin_reset_p_ff = 6.5e+01\n", True),
-            ("window", "ss_hot"): ("window_late_pct = 3.1e-01\n", True),
+    logs = {("blocks", "tt"): ("window_late_pct = 2.4e-01\nheld_gain = 7.0e-01\ncin_reset_p_ff = 6.5e+01\n", True),
+            ("blocks", "ss_hot"): ("window_late_pct = 3.1e-01\n", True),
             ("noise", "tt"): ("noise_pct = 5.0e-02\n", False)}
     write_report(tmp_path / "report", rows, values, logs)
     target = tmp_path / "datasheet.rst"
@@ -67,7 +67,7 @@ def test_missed_row_shows_its_figure(report):
     datasheet_tables.main(folder, target)
     cells = table_row(target.read_text(), "window_late")
     assert cells[2] == "0.24" and cells[3] == "0.31"
-    assert cells[5] == "window, ss_hot"
+    assert cells[5] == "blocks, ss_hot"
     assert cells[6] == "core extracted, the rest schematic"
     assert cells[7] == "missed"
 

@@ -1,6 +1,6 @@
-* window: held value with a late window end, input charge, power by block
+* blocks: held value with a late window end, input charge, power by block
 * ==============================================================================
-* window.sp      sampler blocks on their own supplies, slots from kit buffers
+* blocks.sp      sampler blocks on their own supplies, slots from kit buffers
 * ==============================================================================
 
 .include ../circuits/booster.sp
