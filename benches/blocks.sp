@@ -34,10 +34,11 @@ VCM   vcm   0 {vcm}
 
 * Full-scale input, 50 ohm a side. The second run adds 20 mV pulses of opposite
 * sign on the two sides, in the reset, integrate and hold slots of cell 0. They
-* come after cell 2's window, since a pulse before it moved the held value by 4%
-* of the figure, and cell 2 is read at the end of its hold, when the pulses'
-* coupling through its off switches has returned.
-VCAP  vcap  0 PWL(0 0 41.7n 0 41.8n {acap} 43.8n {acap} 43.9n 0
+* come after cell 1's window, since a pulse before it moved the held value by 4%
+* of the figure, and cell 1 is read at the end of its hold, when the pulses'
+* coupling through its off switches has returned. They also come 10 ns after the
+* moved edge, whose settling shifted the charge of a pulse 2 ns after it.
+VCAP  vcap  0 PWL(0 0 40.3n 0 40.4n {acap} 42.4n {acap} 42.5n 0
 + 52n 0 52.1n {acap} 54.1n {acap} 54.2n 0 62n 0 62.1n {acap} 64.1n {acap} 64.2n 0)
 BSRCP srcp  0 V={vcm}+{vin}/2+v(vcap)
 BSRCN srcn  0 V={vcm}-{vin}/2-v(vcap)
@@ -45,18 +46,18 @@ RSRCP srcp  inp 50
 RSRCN srcn  inn 50
 
 * Slot lines from reset: slot 0 and every reset phase high until the first
-* slot, then one slot every 10 ns. The second run moves the edge at 40 ns,
-* the end of cell 2's window, by dlate.
-VA0 a0 0 PWL(0 {vddl} 10n {vddl} {10n+tr} 0 {40n+dlate} 0 {40n+dlate+tr} {vddl} 50n {vddl} {50n+tr} 0)
+* slot, then one slot every 10 ns. The second run moves the edge at 30 ns,
+* the end of cell 1's window, by dlate.
+VA0 a0 0 PWL(0 {vddl} 10n {vddl} {10n+tr} 0 40n 0 {40n+tr} {vddl} 50n {vddl} {50n+tr} 0)
 VA1 a1 0 PWL(0 0 10n 0 {10n+tr} {vddl} 20n {vddl} {20n+tr} 0 50n 0 {50n+tr} {vddl} 60n {vddl} {60n+tr} 0)
-VA2 a2 0 PWL(0 0 20n 0 {20n+tr} {vddl} 30n {vddl} {30n+tr} 0 60n 0 {60n+tr} {vddl})
-VA3 a3 0 PWL(0 0 30n 0 {30n+tr} {vddl} {40n+dlate} {vddl} {40n+dlate+tr} 0)
-VB0 b0 0 PWL(0 {vddl} {thalf} {vddl} {thalf+tr} 0 {40n+dlate} 0 {40n+dlate+tr} {vddl} {40n+thalf} {vddl} {40n+thalf+tr} 0)
+VA2 a2 0 PWL(0 0 20n 0 {20n+tr} {vddl} {30n+dlate} {vddl} {30n+dlate+tr} 0 60n 0 {60n+tr} {vddl})
+VA3 a3 0 PWL(0 0 {30n+dlate} 0 {30n+dlate+tr} {vddl} 40n {vddl} {40n+tr} 0)
+VB0 b0 0 PWL(0 {vddl} {thalf} {vddl} {thalf+tr} 0 40n 0 {40n+tr} {vddl} {40n+thalf} {vddl} {40n+thalf+tr} 0)
 VB1 b1 0 PWL(0 {vddl} {thalf} {vddl} {thalf+tr} 0 10n 0 {10n+tr} {vddl} {10n+thalf} {vddl} {10n+thalf+tr} 0
 + 50n 0 {50n+tr} {vddl} {50n+thalf} {vddl} {50n+thalf+tr} 0)
 VB2 b2 0 PWL(0 {vddl} {thalf} {vddl} {thalf+tr} 0 20n 0 {20n+tr} {vddl} {20n+thalf} {vddl} {20n+thalf+tr} 0
 + 60n 0 {60n+tr} {vddl} {60n+thalf} {vddl} {60n+thalf+tr} 0)
-VB3 b3 0 PWL(0 {vddl} {thalf} {vddl} {thalf+tr} 0 30n 0 {30n+tr} {vddl} {30n+thalf} {vddl} {30n+thalf+tr} 0)
+VB3 b3 0 PWL(0 {vddl} {thalf} {vddl} {thalf+tr} 0 {30n+dlate} 0 {30n+dlate+tr} {vddl} {30n+thalf} {vddl} {30n+thalf+tr} 0)
 XBS0 slot0 a0 vlog 0 sg13g2_buf_1
 XBS1 slot1 a1 vlog 0 sg13g2_buf_1
 XBS2 slot2 a2 vlog 0 sg13g2_buf_1
@@ -118,27 +119,27 @@ XCWIN inn 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(inp) v(inn) v(cp2) v(cn2) v(vddf) v(vddl)
+save v(srcp) v(srcn) v(inp) v(inn) v(cp1) v(cn1) v(vddf) v(vddl)
 + i(VDDF) i(VDDM) i(VDDN) i(VDDP) i(VDDR) i(VDDS) i(VDDL)
 
 * nominal run
 tran 20p 66.5n
 let iinp = (v(srcp) - v(inp))/50
 let iinn = (v(srcn) - v(inn))/50
-let held2 = v(cp2) - v(cn2)
+let held1 = v(cp1) - v(cn1)
 let vin = v(inp) - v(inn)
 let held = -9
 let vin_mean = -9
-meas tran held     avg held2 from=58.5n to=59.5n
-meas tran vin_mean avg vin from=30n to=40n
-meas tran qp1 integ iinp from=41.7n to=43.7n
-meas tran qp2 integ iinp from=43.8n to=45.8n
+meas tran held     avg held1 from=48.5n to=49.5n
+meas tran vin_mean avg vin from=20n to=30n
+meas tran qp1 integ iinp from=40.3n to=42.3n
+meas tran qp2 integ iinp from=42.4n to=44.4n
 meas tran qp3 integ iinp from=52n to=54n
 meas tran qp4 integ iinp from=54.1n to=56.1n
 meas tran qp5 integ iinp from=62n to=64n
 meas tran qp6 integ iinp from=64.1n to=66.1n
-meas tran qn1 integ iinn from=41.7n to=43.7n
-meas tran qn2 integ iinn from=43.8n to=45.8n
+meas tran qn1 integ iinn from=40.3n to=42.3n
+meas tran qn2 integ iinn from=42.4n to=44.4n
 meas tran qn3 integ iinn from=52n to=54n
 meas tran qn4 integ iinn from=54.1n to=56.1n
 meas tran qn5 integ iinn from=62n to=64n
@@ -193,27 +194,27 @@ reset
 tran 20p 66.5n
 let iinp = (v(srcp) - v(inp))/50
 let iinn = (v(srcn) - v(inn))/50
-let held2 = v(cp2) - v(cn2)
+let held1 = v(cp1) - v(cn1)
 let held = -9
-meas tran held avg held2 from=58.5n to=59.5n
-meas tran qp1 integ iinp from=41.7n to=43.7n
-meas tran qp2 integ iinp from=43.8n to=45.8n
+meas tran held avg held1 from=48.5n to=49.5n
+meas tran qp1 integ iinp from=40.3n to=42.3n
+meas tran qp2 integ iinp from=42.4n to=44.4n
 meas tran qp3 integ iinp from=52n to=54n
 meas tran qp4 integ iinp from=54.1n to=56.1n
 meas tran qp5 integ iinp from=62n to=64n
 meas tran qp6 integ iinp from=64.1n to=66.1n
-meas tran qn1 integ iinn from=41.7n to=43.7n
-meas tran qn2 integ iinn from=43.8n to=45.8n
+meas tran qn1 integ iinn from=40.3n to=42.3n
+meas tran qn2 integ iinn from=42.4n to=44.4n
 meas tran qn3 integ iinn from=52n to=54n
 meas tran qn4 integ iinn from=54.1n to=56.1n
 meas tran qn5 integ iinn from=62n to=64n
 meas tran qn6 integ iinn from=64.1n to=66.1n
-meas tran pulse_p find v(inp) at=43.6n
-meas tran base_p  find v(inp) at=41.6n
-meas tran pulse_n find v(inn) at=43.6n
-meas tran base_n  find v(inn) at=41.6n
+meas tran pulse_p find v(inp) at=42.2n
+meas tran base_p  find v(inp) at=40.2n
+meas tran pulse_n find v(inn) at=42.2n
+meas tran base_n  find v(inn) at=40.2n
 
-* held value of cell 2, referred to the input through its held gain
+* held value of cell 1, referred to the input through its held gain
 * The held nodes fall as their side's input rises, so sizes are compared.
 if (held > -9) & (held_nominal > -9) & (vin_nominal > 0.1)
   let held_gain = abs(held_nominal)/vin_nominal

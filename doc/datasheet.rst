@@ -44,8 +44,9 @@ The signal path and its control are shown below.
 -------------------------------
 
 Only the core, the four capacitor cells with their steering and reset switches, is drawn.
-Benches simulate it extracted from its layout with capacitance only, and every other block as
-its schematic with estimated wire loads. The sign-off table reads "on the schematic" for every
+Every bench that holds the core simulates it extracted from its layout with capacitance only,
+and every other block as its schematic with estimated wire loads. The noise bench holds single
+cells, which are schematic. The sign-off table reads "on the schematic" for every
 row, including rows whose benches simulate the extracted core, so the netlist column of the
 tables below is read from the cells that each run simulated. No figure in section 4 comes
 from the real-number model except the rows of the model itself.
@@ -206,7 +207,271 @@ shown as not measured.
 
 .. begin electrical: written by make datasheet from the sign-off report
 
-Not written yet: run make datasheet with REPORT set to a sign-off run.
+The table gives each row's limit, its figure at tt and its worst figure over the corners and
+samples that the row names, from signoff sim runs by hand of the blocks and noise benches at
+commit 153ea12 on 2026-12-24. A row that this run did not measure is marked so and has no
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 9 9 6 16 16 12
+
+   * - row
+     - limit
+     - typical
+     - worst
+     - unit
+     - bench, worst at
+     - netlist
+     - status
+   * - ``function_tt``
+     - at most 0
+     -
+     -
+     -
+     - ramp
+     -
+     - not measured
+   * - ``function``
+     - at most 0
+     -
+     -
+     -
+     - ramp
+     -
+     - not measured
+   * - ``inl``
+     - at most 0.5
+     -
+     -
+     - %
+     - ramp
+     -
+     - not measured
+   * - ``inl_typ_stretch``
+     - at most 0.25
+     -
+     -
+     - %
+     - ramp
+     -
+     - not measured
+   * - ``channel_offset_spread``
+     - at most 0.1
+     -
+     -
+     - %
+     - ramp
+     -
+     - not measured
+   * - ``offset_sigma``
+     - at most 0.1
+     -
+     -
+     - %
+     - mismatch
+     -
+     - not measured
+   * - ``channel_gain_spread``
+     - at most 0.15
+     -
+     -
+     - %
+     - ramp
+     -
+     - not measured
+   * - ``gain_mismatch_sigma``
+     - at most 0.15
+     -
+     -
+     - %
+     - mismatch
+     -
+     - not measured
+   * - ``gain_40mhz``
+     - at least -0.5, at most 0.5
+     -
+     -
+     - dB
+     - sine40
+     -
+     - not measured
+   * - ``droop``
+     - at most 0.1
+     -
+     -
+     - %
+     - droop
+     -
+     - not measured
+   * - ``reset_residue``
+     - at most 0.01
+     -
+     -
+     - %
+     - residue
+     -
+     - not measured
+   * - ``step_error``
+     - at most 0.5
+     -
+     -
+     - %
+     - residue
+     -
+     - not measured
+   * - ``step_tail``
+     - at most 0.1
+     -
+     -
+     - %
+     - residue
+     -
+     - not measured
+   * - ``window_late``
+     - at least 0.2, at most 0.3
+     - 0.24946
+     - 0.24823
+     - %
+     - blocks, ss_hot
+     - core extracted, the rest schematic
+     - met
+   * - ``mux_settling``
+     - at most 0.1
+     -
+     -
+     - %
+     - settle
+     -
+     - not measured
+   * - ``held_cm``
+     - at most 200
+     -
+     -
+     - mV
+     - ramp
+     -
+     - not measured
+   * - ``held_cm_vcm``
+     - at most 200
+     -
+     -
+     - mV
+     - droop
+     -
+     - not measured
+   * - ``input_cap``
+     - at most 100
+     - 65.987
+     - 67.623
+     - fF
+     - blocks, ss_cold
+     - core extracted, the rest schematic
+     - met
+   * - ``input_cap_change``
+     - at most 1
+     - 0.0053211
+     - 1.2273
+     - fF
+     - blocks, ss_cold
+     - core extracted, the rest schematic
+     - missed
+   * - ``input_noise``
+     - at most 0.11
+     - 0.076107
+     - 0.088089
+     - %
+     - noise, ss_cold
+     - schematic
+     - met
+   * - ``power``
+     - at most 12
+     -
+     -
+     - mW
+     - ramp
+     -
+     - not measured
+   * - ``block_power``
+     - at most 12
+     - 10.794
+     - 10.794
+     - mW
+     - blocks, tt
+     - core extracted, the rest schematic
+     - met
+   * - ``loop_phase_margin``
+     - at least 60
+     -
+     -
+     - deg
+     - stability
+     -
+     - not measured
+   * - ``bias_startup``
+     - at most 5
+     -
+     -
+     - us
+     - startup
+     -
+     - not measured
+   * - ``model_agreement``
+     - at most 0.2
+     -
+     -
+     - %
+     - model
+     - model
+     - not measured
+   * - ``sfdr_stretch``
+     - at least 55
+     -
+     -
+     - dB
+     - model
+     - model
+     - not measured
+   * - ``sequencer_bench``
+     - at most 0
+     -
+     -
+     -
+     - seqbench
+     - sequencer RTL
+     - not measured
+   * - ``sequencer_reset``
+     - at most 0
+     -
+     -
+     -
+     - seqbench
+     - sequencer RTL
+     - not measured
+   * - ``sequencer_routing``
+     - at most 0
+     -
+     -
+     -
+     - seqflow
+     - sequencer flow
+     - not measured
+   * - ``sequencer_setup``
+     - at least 0
+     -
+     -
+     - ns
+     - seqflow
+     - sequencer flow
+     - not measured
+   * - ``sequencer_hold``
+     - at least 0
+     -
+     -
+     - ns
+     - seqflow
+     - sequencer flow
+     - not measured
 
 .. end electrical: written by make datasheet from the sign-off report
 
@@ -216,13 +481,52 @@ Not written yet: run make datasheet with REPORT set to a sign-off run.
 The blocks bench feeds the front end, the core, the mux and the sixteen switch drivers, each
 from its own supply, with the slot and reset lines from sources through kit buffers with
 100 ps edges, and loads the outputs with 1 pF. It runs twice in one deck. In the second run
-the slot edge that ends cell 2's window comes 50 ps late, which moves the turn-off of cell 2's
-steering switches and the turn-on of cell 3's together, as a late clock edge does. Cell 2's
+the slot edge that ends cell 1's window comes 50 ps late, which moves the turn-off of cell 1's
+steering switches and the turn-on of cell 2's together, as a late clock edge does. Cell 1's
 held value is read at the end of its hold.
 
 .. begin window: written by make datasheet from the sign-off report
 
-Not written yet: run make datasheet with REPORT set to a sign-off run.
+The table gives cell 2's held value at +0.5 V differential input when its window ends 50 ps
+late, against the same run with the window on time, at each corner, from the blocks bench (core
+extracted, the rest schematic), of signoff sim runs by hand of the blocks and noise benches at
+commit 153ea12 on 2026-12-24. The bench moves the slot edge that ends the window, so the N-steer
+driver that closes this cell and the one that opens the next both switch 50 ps later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 13 13 13 13
+
+   * - figure
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - held gain, held difference over input
+     -
+     - 0.6991
+     - 0.6969
+     - 0.5536
+     - 0.7947
+   * - change of the held difference
+     - uV
+     - 1744
+     - 1750
+     - 1374
+     - 1976
+   * - change, share of the held value
+     - %
+     - 0.4989
+     - 0.5021
+     - 0.4965
+     - 0.4974
+   * - change, referred to the input
+     - % FS
+     - 0.2495
+     - 0.2511
+     - 0.2482
+     - 0.2487
 
 .. end window: written by make datasheet from the sign-off report
 
@@ -243,7 +547,59 @@ was the same with and without them (1744.0 uV, runs by hand).
 
 .. begin input capacitance: written by make datasheet from the sign-off report
 
-Not written yet: run make datasheet with REPORT set to a sign-off run.
+The table gives the capacitance seen at each input pin in each phase of cell 0, at +0.5 V
+differential input, at each corner. Each figure is the charge drawn through the pin's 50 ohm
+source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), less the
+charge of the same interval in a run without the pulse, over the step. It comes from the blocks
+bench (core extracted, the rest schematic), of signoff sim runs by hand of the blocks and noise
+benches at commit 153ea12 on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 13 13 13 13
+
+   * - figure
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - inp, cell 0 in reset
+     - fF
+     - 65.99
+     - 67.62
+     - 65.42
+     - 64.39
+   * - inp, cell 0 integrating
+     - fF
+     - 65.98
+     - 66.9
+     - 65.85
+     - 64.39
+   * - inp, cell 0 holding
+     - fF
+     - 65.98
+     - 66.9
+     - 65.84
+     - 64.4
+   * - inn, cell 0 in reset
+     - fF
+     - 63.78
+     - 64.24
+     - 62.81
+     - 61.1
+   * - inn, cell 0 integrating
+     - fF
+     - 63.77
+     - 65.47
+     - 62.58
+     - 61.06
+   * - inn, cell 0 holding
+     - fF
+     - 63.77
+     - 65.47
+     - 62.57
+     - 61.06
 
 .. end input capacitance: written by make datasheet from the sign-off report
 
@@ -263,7 +619,38 @@ of the previous sample on the held nodes just before a window.
 
 .. begin steps: written by make datasheet from the sign-off report
 
-Not written yet: run make datasheet with REPORT set to a sign-off run.
+The table gives the step figures at each corner, in % of full scale referred to the input, from
+the residue bench, which this run did not run, of signoff sim runs by hand of the blocks and
+noise benches at commit 153ea12 on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 13 13 13 13
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``step_error``
+     - at most 0.5
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+   * - ``step_tail``
+     - at most 0.1
+     - not measured
+     - not measured
+     - not measured
+     - not measured
+   * - ``reset_residue``
+     - at most 0.01
+     - not measured
+     - not measured
+     - not measured
+     - not measured
 
 .. end steps: written by make datasheet from the sign-off report
 
@@ -275,7 +662,80 @@ is built from .noise analyses at the operating point and is not a transient nois
 
 .. begin noise: written by make datasheet from the sign-off report
 
-Not written yet: run make datasheet with REPORT set to a sign-off run.
+The table gives the noise estimate at each corner, every figure but the first three referred to
+the input. ngspice has no periodic noise analysis and its devices are silent in a transient, so
+the noise bench (schematic) runs three .noise analyses at the operating point: the front end
+into one cell's conducting steering pair, weighted by the 10 ns window (sin(pi f T)/(pi f T)
+squared, 1 kHz to 10 GHz), the held difference of a cell in reset (its kT/C, 1 kHz to 100 GHz),
+and the mux output with a held channel shown (1 kHz to 10 GHz). The three are referred to the
+input through the held gain and the mux gain that the bench measures, and added as powers.
+Figures are from signoff sim runs by hand of the blocks and noise benches at commit 153ea12 on
+2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 13 13 13 13
+
+   * - figure
+     - unit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - transconductance into the held nodes at 10 MHz
+     - uS
+     - 195.2
+     - 208
+     - 167.1
+     - 206.8
+   * - held-node capacitance with follower and wiring
+     - fF
+     - 2727
+     - 2923
+     - 2943
+     - 2539
+   * - held gain, Gm T / C
+     -
+     - 0.7156
+     - 0.7115
+     - 0.5678
+     - 0.8148
+   * - front end, input-referred density at 10 MHz
+     - nV/rtHz
+     - 99.17
+     - 119.5
+     - 74.51
+     - 64.5
+   * - front end, rms of one sample
+     - uV
+     - 715.5
+     - 852.4
+     - 541
+     - 472.8
+   * - reset noise left on a cell
+     - uV
+     - 96.71
+     - 81
+     - 133.9
+     - 104.5
+   * - mux output, whole band
+     - uV
+     - 240.7
+     - 206.8
+     - 383.5
+     - 261.2
+   * - one sample, all three
+     - uV
+     - 761.1
+     - 880.9
+     - 676.5
+     - 550.1
+   * - one sample, all three
+     - % FS
+     - 0.07611
+     - 0.08809
+     - 0.06765
+     - 0.05501
 
 .. end noise: written by make datasheet from the sign-off report
 
@@ -291,7 +751,49 @@ the input source and anything after outp and outn.
 
 .. begin power: written by make datasheet from the sign-off report
 
-Not written yet: run make datasheet with REPORT set to a sign-off run.
+The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) and 100
+MS/s, from the blocks bench (core extracted, the rest schematic), which feeds each block from
+its own supply, and the whole circuit's from the power row of the ramp bench, which this run did
+not run, both of signoff sim runs by hand of the blocks and noise benches at commit 153ea12 on
+2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 15 15
+
+   * - block
+     - supply
+     - power (mW)
+   * - bias, transconductor, common-mode source, levels, with the drivers' rail loads
+     - vdd
+     - 2.74
+   * - mux, held-node followers and output pair
+     - vdd
+     - 6.4
+   * - N-steer drivers (four)
+     - vdd
+     - 0.345
+   * - P-steer drivers (four)
+     - vdd
+     - 0.58
+   * - reset drivers (four)
+     - vdd
+     - 0.508
+   * - select drivers (four)
+     - vdd
+     - 0.21
+   * - level shifter inputs (sixteen)
+     - vddl
+     - 0.00702
+   * - blocks together
+     -
+     - 10.8
+   * - whole circuit, power row (ramp bench)
+     - vdd, vddl
+     - not measured
+   * - rest: sequencer, clock cell and the difference between the benches
+     - vddl, vdd
+     - not measured
 
 .. end power: written by make datasheet from the sign-off report
 

@@ -221,7 +221,7 @@ def window(report, name):
                ("window_late_uv", "change of the held difference", "uV"),
                ("window_late_share_pct", "change, share of the held value", "%"),
                ("window_late_pct", "change, referred to the input", "% FS")]
-    intro = ("The table gives cell 2's held value at +0.5 V differential input when its window ends 50 ps "
+    intro = ("The table gives cell 1's held value at +0.5 V differential input when its window ends 50 ps "
              "late, against the same run with the window on time, at each corner, from {bench}, of {run}. "
              "The bench moves the slot edge that ends the window, so the N-steer driver that closes this "
              "cell and the one that opens the next both switch 50 ps later.")
