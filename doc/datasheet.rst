@@ -209,7 +209,7 @@ shown as not measured.
 
 The table gives each row's limit, its figure at tt and its worst figure over the corners and
 samples that the row names, from signoff sim runs by hand of the blocks and noise benches at
-commit 153ea12 on 2026-12-24. A row that this run did not measure is marked so and has no
+commit dbbc6ce on 2026-12-24. A row that this run did not measure is marked so and has no
 figure.
 
 .. list-table::
@@ -330,10 +330,10 @@ figure.
      - not measured
    * - ``window_late``
      - at least 0.2, at most 0.3
-     - 0.24946
-     - 0.24823
+     - 0.24957
+     - 0.24873
      - %
-     - blocks, ss_hot
+     - blocks, ff_hot
      - core extracted, the rest schematic
      - met
    * - ``mux_settling``
@@ -362,20 +362,20 @@ figure.
      - not measured
    * - ``input_cap``
      - at most 100
-     - 65.987
-     - 67.623
+     - 66.05
+     - 66.98
      - fF
      - blocks, ss_cold
      - core extracted, the rest schematic
      - met
    * - ``input_cap_change``
      - at most 1
-     - 0.0053211
-     - 1.2273
+     - 0.17718
+     - 0.21851
      - fF
      - blocks, ss_cold
      - core extracted, the rest schematic
-     - missed
+     - met
    * - ``input_noise``
      - at most 0.11
      - 0.076107
@@ -487,10 +487,10 @@ held value is read at the end of its hold.
 
 .. begin window: written by make datasheet from the sign-off report
 
-The table gives cell 2's held value at +0.5 V differential input when its window ends 50 ps
+The table gives cell 1's held value at +0.5 V differential input when its window ends 50 ps
 late, against the same run with the window on time, at each corner, from the blocks bench (core
 extracted, the rest schematic), of signoff sim runs by hand of the blocks and noise benches at
-commit 153ea12 on 2026-12-24. The bench moves the slot edge that ends the window, so the N-steer
+commit dbbc6ce on 2026-12-24. The bench moves the slot edge that ends the window, so the N-steer
 driver that closes this cell and the one that opens the next both switch 50 ps later.
 
 .. list-table::
@@ -505,27 +505,27 @@ driver that closes this cell and the one that opens the next both switch 50 ps l
      - ff_hot
    * - held gain, held difference over input
      -
-     - 0.6991
-     - 0.6969
-     - 0.5536
-     - 0.7947
+     - 0.7
+     - 0.6976
+     - 0.5543
+     - 0.7956
    * - change of the held difference
      - uV
-     - 1744
-     - 1750
-     - 1374
-     - 1976
+     - 1747
+     - 1749
+     - 1382
+     - 1979
    * - change, share of the held value
      - %
+     - 0.4991
+     - 0.5014
      - 0.4989
-     - 0.5021
-     - 0.4965
-     - 0.4974
+     - 0.4975
    * - change, referred to the input
      - % FS
-     - 0.2495
-     - 0.2511
-     - 0.2482
+     - 0.2496
+     - 0.2507
+     - 0.2494
      - 0.2487
 
 .. end window: written by make datasheet from the sign-off report
@@ -540,10 +540,11 @@ move, and at a full-scale 40 MHz input it would move by up to the slope times 50
 
 The second run of the blocks bench also pulses both inputs by 20 mV of opposite sign in the
 reset, integrate and hold slots of cell 0, and compares the charge drawn through each 50 ohm
-source in the 2 ns after each edge with the first run's. The pulses come after cell 2's
-window and return before its held value is read. A pulse before that window moved the held
-value by 4% of the late-window figure, and with the pulses placed as they are the figure at tt
-was the same with and without them (1744.0 uV, runs by hand).
+source in the 2 ns after each edge with the first run's. The pulses start 10 ns after cell
+1's late window end and return before its held value is read. A pulse before that window
+moved the held value by 4% of the late-window figure, and a pulse 2 ns after the moved edge
+took part of that edge's settling into its charge. As placed, the late-window figure at tt is
+the same with and without the pulses (1747.0 uV, the second by hand with the pulses removed).
 
 .. begin input capacitance: written by make datasheet from the sign-off report
 
@@ -552,7 +553,7 @@ differential input, at each corner. Each figure is the charge drawn through the 
 source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), less the
 charge of the same interval in a run without the pulse, over the step. It comes from the blocks
 bench (core extracted, the rest schematic), of signoff sim runs by hand of the blocks and noise
-benches at commit 153ea12 on 2026-12-24.
+benches at commit dbbc6ce on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -566,40 +567,40 @@ benches at commit 153ea12 on 2026-12-24.
      - ff_hot
    * - inp, cell 0 in reset
      - fF
-     - 65.99
-     - 67.62
-     - 65.42
-     - 64.39
+     - 65.87
+     - 66.76
+     - 65.74
+     - 64.35
    * - inp, cell 0 integrating
      - fF
-     - 65.98
-     - 66.9
-     - 65.85
+     - 66.05
+     - 66.98
+     - 65.77
      - 64.39
    * - inp, cell 0 holding
      - fF
      - 65.98
-     - 66.9
-     - 65.84
-     - 64.4
+     - 66.98
+     - 65.76
+     - 64.39
    * - inn, cell 0 in reset
      - fF
-     - 63.78
-     - 64.24
-     - 62.81
-     - 61.1
+     - 63.69
+     - 65.26
+     - 62.61
+     - 61.05
    * - inn, cell 0 integrating
      - fF
-     - 63.77
-     - 65.47
-     - 62.58
-     - 61.06
+     - 63.85
+     - 65.44
+     - 62.62
+     - 61.07
    * - inn, cell 0 holding
      - fF
-     - 63.77
-     - 65.47
-     - 62.57
-     - 61.06
+     - 63.78
+     - 65.44
+     - 62.61
+     - 61.07
 
 .. end input capacitance: written by make datasheet from the sign-off report
 
@@ -621,7 +622,7 @@ of the previous sample on the held nodes just before a window.
 
 The table gives the step figures at each corner, in % of full scale referred to the input, from
 the residue bench, which this run did not run, of signoff sim runs by hand of the blocks and
-noise benches at commit 153ea12 on 2026-12-24.
+noise benches at commit dbbc6ce on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -669,7 +670,7 @@ into one cell's conducting steering pair, weighted by the 10 ns window (sin(pi f
 squared, 1 kHz to 10 GHz), the held difference of a cell in reset (its kT/C, 1 kHz to 100 GHz),
 and the mux output with a held channel shown (1 kHz to 10 GHz). The three are referred to the
 input through the held gain and the mux gain that the bench measures, and added as powers.
-Figures are from signoff sim runs by hand of the blocks and noise benches at commit 153ea12 on
+Figures are from signoff sim runs by hand of the blocks and noise benches at commit dbbc6ce on
 2026-12-24.
 
 .. list-table::
@@ -754,7 +755,7 @@ the input source and anything after outp and outn.
 The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) and 100
 MS/s, from the blocks bench (core extracted, the rest schematic), which feeds each block from
 its own supply, and the whole circuit's from the power row of the ramp bench, which this run did
-not run, both of signoff sim runs by hand of the blocks and noise benches at commit 153ea12 on
+not run, both of signoff sim runs by hand of the blocks and noise benches at commit dbbc6ce on
 2026-12-24.
 
 .. list-table::
