@@ -9,6 +9,10 @@ DATASHEET_RUN := build/datasheet_sim
 GAIN_RUN      := build/gain_sweep
 SETTLE_RUN    := build/settle_tt
 GAIN_FREQUENCIES := 10e6,25e6,40e6,49e6
+DATASHEET_BENCHES ?= blocks noise
+
+comma := ,
+space := $(subst ,, )
 
 .PHONY: datasheet datasheet-sim datasheet-plots gain-plot settle-plot
 
@@ -16,14 +20,15 @@ GAIN_FREQUENCIES := 10e6,25e6,40e6,49e6
 datasheet: deps
 	$(PYTHON) scripts/datasheet_tables.py $(REPORT) $(DATASHEET)
 
-# The blocks and noise benches at their rows' corners by hand (about 8 CPU-minutes),
-# and the tables from that run. A missed row is printed in the tables, so the
-# exit status of signoff sim is logged and not acted on; a missing figure fails.
+# The datasheet's own benches at their rows' corners by hand (blocks and noise,
+# about 8 CPU-minutes; with residue about 34), and the tables from that run. A
+# missed row is printed in the tables, so the exit status of signoff sim is logged
+# and not acted on; a missing figure fails.
 datasheet-sim: all
-	signoff sim signoff/mooringhold.toml blocks noise -j 2 --out $(DATASHEET_RUN) > $(DATASHEET_RUN).log 2>&1; \
+	signoff sim signoff/mooringhold.toml $(DATASHEET_BENCHES) -j 2 --out $(DATASHEET_RUN) > $(DATASHEET_RUN).log 2>&1; \
 		echo "signoff sim exit status $$?" >> $(DATASHEET_RUN).log
-	printf 'date=%s commit=%s benches=blocks,noise\n' "$$(date -u +%F)" "$$(git rev-parse --short HEAD)" \
-		> $(DATASHEET_RUN)/sim_facts.txt
+	printf 'date=%s commit=%s benches=%s\n' "$$(date -u +%F)" "$$(git rev-parse --short HEAD)" \
+		"$(subst $(space),$(comma),$(strip $(DATASHEET_BENCHES)))" > $(DATASHEET_RUN)/sim_facts.txt
 	$(PYTHON) scripts/datasheet_tables.py $(DATASHEET_RUN) $(DATASHEET)
 
 # ramp and settle plots from the tt runs of the sign-off report in REPORT

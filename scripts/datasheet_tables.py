@@ -55,8 +55,10 @@ def run_name(report):
         for name in ("date", "commit", "benches"):
             if name not in facts:
                 raise SystemExit(f"datasheet_tables: {sim} gives no {name}")
-        return (f"signoff sim runs by hand of the {facts['benches'].replace(',', ' and ')} benches "
-                f"at commit {facts['commit']} on {facts['date']}")
+        benches = facts["benches"].split(",")
+        listed = benches[0] if len(benches) == 1 else ", ".join(benches[:-1]) + " and " + benches[-1]
+        return f"signoff sim runs by hand of the {listed} benches at commit {facts['commit']} on {facts['date']}"
+
     raise SystemExit(f"datasheet_tables: {report} has neither ci_times.txt nor sim_facts.txt")
 
 
