@@ -154,6 +154,10 @@ def number(value, digits=4):
     return NOT_MEASURED if value is None else f"{value:.{digits}g}"
 
 
+def milliwatts(value):
+    return NOT_MEASURED if value is None else f"{value:.2f}"
+
+
 def status_word(status):
     if not status or status.startswith("not measured"):
         return NOT_MEASURED
@@ -275,12 +279,12 @@ def power(report, name):
               ("power_select_mw", "select drivers (four)", "vdd"),
               ("power_shift_mw", "level shifter inputs (sixteen)", "vddl"),
               ("power_blocks_mw", "blocks together", "")]
-    rows = [[label, supply, number(None if run is None else run.get(figure), 3)] for figure, label, supply in blocks]
+    rows = [[label, supply, milliwatts(None if run is None else run.get(figure))] for figure, label, supply in blocks]
     sum_blocks = None if run is None else run.get("power_blocks_mw")
     whole = total[0] if total else None
     rest = None if whole is None or sum_blocks is None else whole - sum_blocks
-    rows.append(["whole circuit, power row (ramp bench)", "vdd, vddl", number(whole, 3)])
-    rows.append(["rest: sequencer, clock cell and the difference between the benches", "vddl, vdd", number(rest, 2)])
+    rows.append(["whole circuit, power row (ramp bench)", "vdd, vddl", milliwatts(whole)])
+    rows.append(["rest: sequencer, clock cell and the difference between the benches", "vddl, vdd", milliwatts(rest)])
     intro = paragraph(f"The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) "
                       f"and 100 MS/s, from {measured_by(report, 'blocks')}, which feeds each block from its own "
                       f"supply, and the whole circuit's from the power row of {measured_by(report, 'ramp')}, "

@@ -129,3 +129,18 @@ def test_target_without_markers_fails(report, tmp_path):
     target.write_text("no markers here\n")
     with pytest.raises(SystemExit):
         datasheet_tables.main(folder, target)
+
+
+def test_power_rest_is_the_whole_less_the_blocks(tmp_path):
+    rows = [f"| {about('power')} | at most 12 | 11 | mW | tt | 11 | 11 | met on the schematic |\n"]
+    values = ["power,tt,11.0,mW,schematic\n"]
+    logs = {("blocks", "tt"): ("power_front_mw = 2.5e+00\npower_blocks_mw = 1.08e+01\n", True)}
+    write_report(tmp_path / "report", rows, values, logs)
+    target = tmp_path / "datasheet.rst"
+    shutil.copy(ROOT / "doc" / "datasheet.rst", target)
+    datasheet_tables.main(tmp_path / "report", target)
+    power = target.read_text().split(".. begin power")[1].split(".. end power")[0].split("\n")
+    rest = power.index("   * - rest: sequencer, clock cell and the difference between the benches")
+    assert power[rest + 2].strip("- ").strip() == "0.20"
+    front = power.index("   * - bias, transconductor, common-mode source, levels, with the drivers' rail loads")
+    assert power[front + 2].strip("- ").strip() == "2.50"
