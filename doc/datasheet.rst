@@ -208,9 +208,9 @@ shown as not measured.
 .. begin electrical: written by make datasheet from the sign-off report
 
 The table gives each row's limit, its figure at tt and its worst figure over the corners and
-samples that the row names, from signoff sim runs by hand of the blocks and noise benches at
-commit dbbc6ce on 2026-12-24. A row that this run did not measure is marked so and has no
-figure.
+samples that the row names, from signoff sim runs by hand of the blocks, noise and residue
+benches at commit 532ae28 on 2026-12-24. A row that this run did not measure is marked so and
+has no figure.
 
 .. list-table::
    :header-rows: 1
@@ -306,28 +306,28 @@ figure.
      - not measured
    * - ``reset_residue``
      - at most 0.01
-     -
-     -
+     - 0.0069167
+     - 0.0083242
      - %
-     - residue
-     -
-     - not measured
+     - residue, ff_hot
+     - core extracted, the rest schematic
+     - met
    * - ``step_error``
      - at most 0.5
-     -
-     -
+     - 0.045882
+     - 0.069506
      - %
-     - residue
-     -
-     - not measured
+     - residue, ss_cold
+     - core extracted, the rest schematic
+     - met
    * - ``step_tail``
      - at most 0.1
-     -
-     -
+     - 0.092466
+     - 0.11165
      - %
-     - residue
-     -
-     - not measured
+     - residue, ss_cold
+     - core extracted, the rest schematic
+     - missed
    * - ``window_late``
      - at least 0.2, at most 0.3
      - 0.24957
@@ -489,9 +489,10 @@ held value is read at the end of its hold.
 
 The table gives cell 1's held value at +0.5 V differential input when its window ends 50 ps
 late, against the same run with the window on time, at each corner, from the blocks bench (core
-extracted, the rest schematic), of signoff sim runs by hand of the blocks and noise benches at
-commit dbbc6ce on 2026-12-24. The bench moves the slot edge that ends the window, so the N-steer
-driver that closes this cell and the one that opens the next both switch 50 ps later.
+extracted, the rest schematic), of signoff sim runs by hand of the blocks, noise and residue
+benches at commit 532ae28 on 2026-12-24. The bench moves the slot edge that ends the window, so
+the N-steer driver that closes this cell and the one that opens the next both switch 50 ps
+later.
 
 .. list-table::
    :header-rows: 1
@@ -552,8 +553,8 @@ The table gives the capacitance seen at each input pin in each phase of cell 0, 
 differential input, at each corner. Each figure is the charge drawn through the pin's 50 ohm
 source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), less the
 charge of the same interval in a run without the pulse, over the step. It comes from the blocks
-bench (core extracted, the rest schematic), of signoff sim runs by hand of the blocks and noise
-benches at commit dbbc6ce on 2026-12-24.
+bench (core extracted, the rest schematic), of signoff sim runs by hand of the blocks, noise and
+residue benches at commit 532ae28 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -621,8 +622,8 @@ of the previous sample on the held nodes just before a window.
 .. begin steps: written by make datasheet from the sign-off report
 
 The table gives the step figures at each corner, in % of full scale referred to the input, from
-the residue bench, which this run did not run, of signoff sim runs by hand of the blocks and
-noise benches at commit dbbc6ce on 2026-12-24.
+the residue bench (core extracted, the rest schematic), of signoff sim runs by hand of the
+blocks, noise and residue benches at commit 532ae28 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -636,24 +637,27 @@ noise benches at commit dbbc6ce on 2026-12-24.
      - ff_hot
    * - ``step_error``
      - at most 0.5
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.04588
+     - 0.06951
+     - 0.0266
+     - 0.002398
    * - ``step_tail``
      - at most 0.1
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.09247
+     - 0.1116
+     - 0.08554
+     - 0.1024
    * - ``reset_residue``
      - at most 0.01
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 0.006917
+     - 0.005998
+     - 0.006597
+     - 0.008324
 
 .. end steps: written by make datasheet from the sign-off report
+
+Where the tail row is missed, the table gives its figure. The drift's source is described, as
+far as it has been found, in the design note on integration.
 
 4.4 Noise
 ---------
@@ -670,8 +674,8 @@ into one cell's conducting steering pair, weighted by the 10 ns window (sin(pi f
 squared, 1 kHz to 10 GHz), the held difference of a cell in reset (its kT/C, 1 kHz to 100 GHz),
 and the mux output with a held channel shown (1 kHz to 10 GHz). The three are referred to the
 input through the held gain and the mux gain that the bench measures, and added as powers.
-Figures are from signoff sim runs by hand of the blocks and noise benches at commit dbbc6ce on
-2026-12-24.
+Figures are from signoff sim runs by hand of the blocks, noise and residue benches at commit
+532ae28 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -755,8 +759,8 @@ the input source and anything after outp and outn.
 The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) and 100
 MS/s, from the blocks bench (core extracted, the rest schematic), which feeds each block from
 its own supply, and the whole circuit's from the power row of the ramp bench, which this run did
-not run, both of signoff sim runs by hand of the blocks and noise benches at commit dbbc6ce on
-2026-12-24.
+not run, both of signoff sim runs by hand of the blocks, noise and residue benches at commit
+532ae28 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -770,25 +774,25 @@ not run, both of signoff sim runs by hand of the blocks and noise benches at com
      - 2.74
    * - mux, held-node followers and output pair
      - vdd
-     - 6.4
+     - 6.40
    * - N-steer drivers (four)
      - vdd
-     - 0.345
+     - 0.34
    * - P-steer drivers (four)
      - vdd
      - 0.58
    * - reset drivers (four)
      - vdd
-     - 0.508
+     - 0.51
    * - select drivers (four)
      - vdd
      - 0.21
    * - level shifter inputs (sixteen)
      - vddl
-     - 0.00702
+     - 0.01
    * - blocks together
      -
-     - 10.8
+     - 10.79
    * - whole circuit, power row (ramp bench)
      - vdd, vddl
      - not measured

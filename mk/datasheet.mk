@@ -10,6 +10,7 @@ GAIN_RUN      := build/gain_sweep
 SETTLE_RUN    := build/settle_tt
 GAIN_FREQUENCIES := 10e6,25e6,40e6,49e6
 DATASHEET_BENCHES ?= blocks noise
+DATASHEET_COMMIT  := $(shell git rev-parse --short HEAD)
 
 comma := ,
 space := $(subst ,, )
@@ -27,7 +28,7 @@ datasheet: deps
 datasheet-sim: all
 	signoff sim signoff/mooringhold.toml $(DATASHEET_BENCHES) -j 2 --out $(DATASHEET_RUN) > $(DATASHEET_RUN).log 2>&1; \
 		echo "signoff sim exit status $$?" >> $(DATASHEET_RUN).log
-	printf 'date=%s commit=%s benches=%s\n' "$$(date -u +%F)" "$$(git rev-parse --short HEAD)" \
+	printf 'date=%s commit=%s benches=%s\n' "$$(date -u +%F)" "$(DATASHEET_COMMIT)" \
 		"$(subst $(space),$(comma),$(strip $(DATASHEET_BENCHES)))" > $(DATASHEET_RUN)/sim_facts.txt
 	$(PYTHON) scripts/datasheet_tables.py $(DATASHEET_RUN) $(DATASHEET)
 
