@@ -744,9 +744,10 @@ Figures are from signoff sim runs by hand of the blocks, noise and residue bench
 
 .. end noise: written by make datasheet from the sign-off report
 
-The front end dominates. Its boosters' input noise reaches the triode drains, whose
-conductance is about four times the pair's transconductance, so the boosters set most of the
-front end's density. The kit's rppd resistors make thermal noise in .noise (a 17 kohm rppd
+The front end gives most of the noise. By hand analysis its largest part is the boosters'
+input noise, which reaches the triode drains, whose conductance is several times the pair's
+transconductance. ngspice lists no noise by device for the kit's MOS models, so that split was
+not simulated. The kit's rppd resistors make thermal noise in .noise (a 17 kohm rppd
 against 1 Mohm gave 16.7 nV/rtHz, as 4kTR predicts, run by hand), and the noise bench asks for
 the Sparse solver, because KLU breaks .noise. The estimate leaves out the clock's jitter,
 the input source and anything after outp and outn.
