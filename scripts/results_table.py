@@ -87,12 +87,18 @@ def times(report, facts):
     lines, total = run_times.table(report / "spec")
     wall = float(facts["wall_s"]) / 60
     cores = int(facts["cores"])
-    # the benches dominate; on two cores they take total / 2 with the rest of the run as it was
-    other = max(0.0, wall - total / cores)
-    lines += ["", f"The whole CI run took {wall:.0f} minutes of wall time on {cores} cores. "
-                  f"On 2 cores its benches alone would take about {total / 2:.0f} minutes, "
-                  f"so the run would take about {total / 2 + other:.0f} minutes there."]
-    return lines
+    text = f"The whole CI run took {wall:.0f} minutes of wall time on {cores} cores"
+    if "cpu_s" in facts:
+        # every process of the run shares the cores, so two cores take at least half its CPU time
+        cpu = float(facts["cpu_s"]) / 60
+        text += (f" and {cpu:.0f} CPU-minutes, the planted faults and the tests included. "
+                 f"On 2 cores it would take at least {cpu / 2:.0f} minutes.")
+    else:
+        # the benches dominate; on two cores they take total / 2 with the rest of the run as it was
+        other = max(0.0, wall - total / cores)
+        text += (f". On 2 cores its benches alone would take about {total / 2:.0f} minutes, "
+                 f"so the run would take about {total / 2 + other:.0f} minutes there.")
+    return lines + ["", text]
 
 
 def replace(text, name, lines):

@@ -4,9 +4,13 @@
 # ==============================================================================
 """run_times.py SPEC_FOLDER: runs, mean and total minutes of each bench.
 
-Each run is one single-threaded ngspice, so the time from its deck's writing to its
-log's last change is taken as its CPU time.
+Each run is one single-threaded ngspice, or one command bench that runs its
+simulations one after the other, so the time from its deck's or command's writing to
+its log's last change is taken as its CPU time. The flow's command bench runs the
+router on several threads, and its figure is its wall time.
 """
+
+STARTS = {"run.sp": "run.log", "command.log.cmd": "command.log"}
 
 import sys
 from pathlib import Path
@@ -20,10 +24,11 @@ def table(folder):
     total = 0.0
     for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
         spans = []
-        for run in sorted(path for path in bench.rglob("run.sp")):
-            log = run.with_name("run.log")
-            if log.is_file():
-                spans.append((log.stat().st_mtime - run.stat().st_mtime) / 60)
+        for start, end in STARTS.items():
+            for run in sorted(path for path in bench.rglob(start)):
+                log = run.with_name(end)
+                if log.is_file():
+                    spans.append((log.stat().st_mtime - run.stat().st_mtime) / 60)
         if spans:
             total += sum(spans)
             lines.append(f"| {bench.name} | {len(spans)} | {sum(spans) / len(spans):.1f} | {sum(spans):.1f} |")

@@ -29,9 +29,14 @@ inn --+-> [ gm ] --yp,yn--> [ core: 4 x cell ] --cp0..3,cn0..3--> [ mux ] --> ou
 
 ## 2 Results
 
-Every figure below is from the transistors with the extracted core (capacitance only) and
-the other blocks' schematics with estimated wire loads, and none comes from the model. The table is written by `make results` from the sign-off report of the CI run that it
-names.
+The datasheet (doc/datasheet.rst) gives every figure with the netlist and the run that it
+comes from, its typical curves, pins, operating conditions and timing. The table below is its
+summary. Only the core is drawn, and every bench that holds it simulates it extracted
+(capacitance only), with the other blocks as schematics with estimated wire loads. The
+sign-off tool's status column reads "on the schematic" for those rows too. model_agreement and
+sfdr_stretch come from the real-number model, and the sequencer_* rows from the logic's Icarus
+benches and the stock OpenROAD flow. The table is written by `make results` from the sign-off
+report of the CI run that it names.
 
 <!-- begin results: written by make results from the sign-off report -->
 The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit 01ab2d0 on 2026-12-24.
@@ -70,8 +75,9 @@ The transfer and INL of the ramp at tt (extracted core) are shown below, plotted
 
 ## 3 Getting started
 
-The tools are ngspice, Yosys, Icarus Verilog, Python 3 with NumPy, Matplotlib and pytest,
-the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command, which
+The tools are ngspice, Yosys, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under
+`FLOW_HOME`, Python 3 with NumPy, Matplotlib and pytest, the IHP SG13G2 PDK under `PDK_ROOT`,
+and `signoff`, the project's sign-off command, which
 must be installed. Only a run whose last line begins with `SIGNOFF PASS` is signed off. A last
 line that begins with `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`;
 `SIGNOFF FAIL` or `SIGNOFF ERROR` fails CI.
@@ -90,11 +96,21 @@ make test
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` does what CI does (tool installs,
-build, tests and sign-off). `make layout` draws the core in `build/layout/core.gds`, and
+build, then the tests beside the sign-off). `make results REPORT=build/signoff/mooringhold`
+writes the tables of this README and of the datasheet from a sign-off report, and
+`make datasheet-plots REPORT=...` draws the ramp and settle plots from its tt runs. `make layout` draws the core in `build/layout/core.gds`, and
 `make layout-check` runs its DRC, LVS and extraction. Two longer runs stay outside CI:
 `make crossings` runs the block benches at the crossing corners and writes
 doc/crossings.rst (about 63 CPU-minutes), and `make mismatch-200` runs the mismatch bench with
 200 samples at tt and ss_cold and prints each sigma with its 95% bounds (about 18 CPU-hours).
+
+The model and the logic have their own targets. `make model-params` runs the model bench at
+tt and writes the parameter set tests/cases/model_tt.params, and `make model-heldout` compares
+the model with a 3.9 MHz sine through the whole circuit at tt (about 17 CPU-minutes).
+`make seqbench` runs the sequencer's bench around the model and its reset test, and
+`make seqflow` takes the sequencer through the stock OpenROAD flow. `make gain-plot` (about 22
+CPU-minutes) and `make settle-plot` draw the datasheet's gain and settling curves from fresh
+runs at tt into build/.
 
 ## 4 Pins
 
@@ -118,11 +134,16 @@ and measures the read-outs from 50 ns on (review finding R17).
 
 ## 5 Run times
 
-Each bench run is one single-threaded ngspice. The table gives the CPU time of each bench in
-the CI run named in section 2, taken from the start and end of each run folder while up to
-seven other runs shared the machine.
+Each bench run is one single-threaded ngspice, or one command bench that runs its
+simulations one after the other (model, seqbench); the flow (seqflow) routes on several
+threads, and its figure is wall time. The table gives the time of each bench in the CI run
+named in section 2, taken from the start and end of each run folder while other runs and
+`make test` shared the machine. The planted faults' reruns are not in the table, and the
+closing sentence gives the whole run's CPU time.
 
-The ramp and residue benches run the sequencer's transistor netlist at every corner. To
+The ramp and residue benches run the sequencer's transistor netlist at every corner. The
+model bench's 16-step ramp and the blocks bench also take their slot lines from sources
+through kit buffers. To
 save time, the mismatch bench keeps only the sequencer's four slot flops, whose mismatch
 moves the windows, and the sine40, droop and settle benches take the slot lines from sources
 through kit buffers (design note on integration). The slots block bench in `make test`
@@ -153,9 +174,11 @@ The folders are listed below.
 | circuits | one file per block with its subcircuits, sizes with their reasons |
 | benches | ngspice testbenches |
 | rtl | phase sequencer and its Yosys script |
+| model | real-number SystemVerilog model and its testbench |
+| flow | the sequencer's settings and constraints for the stock OpenROAD flow |
 | measure | Python measurements of the benches (INL, boxcar fit, droop, settling, mismatch) |
 | scripts | gm/ID and delay table builders, netlist writer, plots |
 | layout | gdstk script of the drawn core, with the kit's PCells |
 | signoff | sign-off configurations (the sampler, the drawn core alone, and the crossings outside CI), the locked limits and the pending list |
 | tests | pytest and Icarus tests, planted faults, test cases |
-| doc | design review findings and design notes |
+| doc | datasheet, design review findings and design notes |
