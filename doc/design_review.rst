@@ -62,6 +62,13 @@ unless the entry names another run.
      - Asynchronous assertion, two-flop synchronizer, self-correcting ring.
      - Icarus test of all 16 ring states; ngspice run of the mapped netlist with
        rst_n released 0 to 400 ps after a clock edge. Met at tt: 1418 checks pass in Icarus, and no bad cycle over seven releases from 0 to 400 ps (make test-sequencer-rtl and test-sequencer-spice). Other corners not run.
+       The seqbench reset test (rows sequencer_reset and sequencer_bench) runs the gate netlist
+       with the kit's cell delays at the slow and fast Liberty corners, 801 releases a corner in
+       2 ps steps through the synchronizer flops' recovery window, each flop inside the window
+       resolving either way by a seeded draw: unknown_outputs 0 and failures 0 (make seqbench by
+       hand). The kit's flop models turn every output unknown until the next reset once a
+       notifier fires inside that window (make seqbench-notifier, design note on the
+       sequencer), which is the models' pessimism and not a state of the circuit.
    * - R6
      - CI time. The estimate left out build, extraction and faults.
      - serious
@@ -312,9 +319,10 @@ unless the entry names another run.
        every rail forced, and the source is not found.
      - minor
      - Force the remaining shared nodes in turn in a copy, then mend the source or record it.
-     - residue bench tail figure (tail_pct); the model carries the step response and its slow
-       tail, and the datasheet records them. Open: the source is not found, in the pending
-       list (step-tail).
+     - residue bench, rows step_error and step_tail, which the datasheet records. Open: the
+       front end alone leaves 0.002% of a full-scale step in the next window (front_step block
+       bench at tt), so the source lies elsewhere and is not found, and the model does not carry
+       the tail. step_tail is in the pending list.
    * - R39
      - The slot-flop stand-in removes 196 of the mismatch bench's 768 MOS, not 312, so it saves
        about 35 CPU-minutes and leaves CI near 264 CPU-minutes before the model and the flow.
