@@ -24,6 +24,8 @@ save v(inp) v(inn) v(outp) v(outn) v(chan0) v(chan1) v(vdd)
 + v(xdut.xsampler.sel0) v(xdut.xsampler.sel1) v(xdut.xsampler.sel2) v(xdut.xsampler.sel3)
 + v(xdut.xsampler.cp0) v(xdut.xsampler.cp1) v(xdut.xsampler.cp2) v(xdut.xsampler.cp3)
 + v(xdut.xsampler.cn0) v(xdut.xsampler.cn1) v(xdut.xsampler.cn2) v(xdut.xsampler.cn3)
++ v(xdut.slot0) v(xdut.slot1) v(xdut.slot2) v(xdut.slot3)
++ v(xdut.rst_ph0) v(xdut.rst_ph1) v(xdut.rst_ph2) v(xdut.rst_ph3)
 * Gmin stepping finds most operating points, and the supply-ramped transient
 * takes the rest; neither alone got every mismatch sample through.
 optran 0 1 1 10n 2u 1n
@@ -34,6 +36,6 @@ let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata residue.dat vin vout v(chan0) v(chan1) v(xdut.xsampler.in0) v(xdut.xsampler.in1) v(xdut.xsampler.in2) v(xdut.xsampler.in3) v(xdut.xsampler.sel0) v(xdut.xsampler.sel1) v(xdut.xsampler.sel2) v(xdut.xsampler.sel3) v(xdut.xsampler.cp0) v(xdut.xsampler.cp1) v(xdut.xsampler.cp2) v(xdut.xsampler.cp3) v(xdut.xsampler.cn0) v(xdut.xsampler.cn1) v(xdut.xsampler.cn2) v(xdut.xsampler.cn3)
+wrdata residue.dat vin vout v(chan0) v(chan1) v(xdut.xsampler.in0) v(xdut.xsampler.in1) v(xdut.xsampler.in2) v(xdut.xsampler.in3) v(xdut.xsampler.sel0) v(xdut.xsampler.sel1) v(xdut.xsampler.sel2) v(xdut.xsampler.sel3) v(xdut.xsampler.cp0) v(xdut.xsampler.cp1) v(xdut.xsampler.cp2) v(xdut.xsampler.cp3) v(xdut.xsampler.cn0) v(xdut.xsampler.cn1) v(xdut.xsampler.cn2) v(xdut.xsampler.cn3) v(xdut.slot0) v(xdut.slot1) v(xdut.slot2) v(xdut.slot3) v(xdut.rst_ph0) v(xdut.rst_ph1) v(xdut.rst_ph2) v(xdut.rst_ph3)
 .endc
 .end

@@ -17,6 +17,7 @@ BENCHES = {
     "droop": (benches.droop, ["vin"] + [f"in{cell}" for cell in range(4)] + HELD),
     "settle": (benches.settle, NEEDED),
     "residue": (benches.residue, NEEDED),
+    "step_memory": (benches.step_memory, ["vin"] + [f"in{cell}" for cell in range(4)] + HELD),
     "front_step": (model.front_step, ["vin", "idiff"]),
     "slots": (benches.slots, [f"{name}{k}" for name in "abepq" for k in range(4)] + ["c0", "c1", "d0", "d1"]),
 }

@@ -261,6 +261,48 @@ def residue(table, start, slots, slot=10e-9, before=0.5e-9):
             "step_error_pct": 100 * step / fit.FULL_SCALE, "tail_pct": 100 * float(max(drifts)) / fit.FULL_SCALE}
 
 
+def step_memory(table, windows=3, margin=0.5e-9):
+    """Held-value error of the first windows after a full-scale step, each against its cell's next window.
+
+    The input steps once, inside a window. Window n after it is compared with the same
+    cell's window one cycle later, at the same level, through the held difference
+    h = cn - cp just after each window. A positive error lies beyond the settled value
+    in the direction of the step. Figures are referred to the input, in % of full scale.
+    """
+    time, vin = table["time"], table["vin"]
+    if any(f"c{side}{cell}" not in table for side in "pn" for cell in range(timing.CELLS)):
+        raise MeasureError("step_memory needs the held nodes")
+    middle = 0.5 * (float(np.max(vin)) + float(np.min(vin)))
+    steps = np.concatenate((timing.crossings(time, vin, middle, True), timing.crossings(time, vin, middle, False)))
+    if len(steps) != 1 or np.ptp(vin) < 0.5 * fit.FULL_SCALE:
+        raise MeasureError(f"the input crosses mid-swing {len(steps)} times, where one full-scale step is needed")
+    step = float(steps[0])
+    direction = math.copysign(1.0, float(vin[-1] - vin[0]))
+    found = timing.windows(table)
+    stepped = [index for index, sample in enumerate(found) if sample.start < step < sample.end]
+    if not stepped:
+        raise MeasureError("the step falls between windows")
+
+    def held(sample):
+        when = sample.end + margin
+        return timing.value_at(table, f"cn{sample.cell}", when) - timing.value_at(table, f"cp{sample.cell}", when)
+
+    figures = {}
+    for number, name in enumerate(("first", "second", "third", "fourth")[:int(windows)], 1):
+        index = stepped[0] + number
+        if index + timing.CELLS >= len(found) or found[index + timing.CELLS].end + margin > time[-1]:
+            raise MeasureError(f"the run ends before the {name} window after the step is seen again")
+        sample, settled = found[index], found[index + timing.CELLS]
+        if settled.cell != sample.cell:
+            raise MeasureError(f"the windows after the step do not run through the cells in turn at {sample.start:g} s")
+        level = timing.window_mean(table, "vin", settled.start, settled.end)
+        if abs(level) < 0.1 * fit.FULL_SCALE:
+            raise MeasureError("the level after the step is too small to give the held gain")
+        gain = held(settled) / level
+        figures[f"step_{name}_pct"] = 100 * direction * (held(sample) - held(settled)) / gain / fit.FULL_SCALE
+    return figures
+
+
 # ------------------------------------------------------------------------------
 # Slot register stand-in against the sequencer
 # ------------------------------------------------------------------------------

@@ -27,3 +27,16 @@ model-heldout: all
 	signoff sim signoff/mooringhold.toml model_heldout --corner tt --out $(MODEL_HELDOUT_RUN) \
 		> $(MODEL_HELDOUT_RUN).log 2>&1 || { tail -n 20 $(MODEL_HELDOUT_RUN).log; exit 1; }
 	cat $(MODEL_HELDOUT_RUN).log
+
+RESIDUE_RUN := build/residue_tt
+
+.PHONY: model-residue
+
+# the model against the residue bench's full-scale steps at tt, with the
+# parameter set of make model-params, about 7 CPU-minutes
+model-residue: all
+	test -f $(MODEL_RUN)/spec/model/tt/model.params || { echo "run make model-params first"; exit 1; }
+	signoff sim signoff/mooringhold.toml residue --corner tt --out $(RESIDUE_RUN) > $(RESIDUE_RUN).log 2>&1 \
+		|| { tail -n 20 $(RESIDUE_RUN).log; exit 1; }
+	$(PYTHON) -B scripts/model_residue.py $(RESIDUE_RUN)/spec/residue/tt/residue.dat \
+		$(MODEL_RUN)/spec/model/tt/model.params $(RESIDUE_RUN)/model

@@ -644,6 +644,56 @@ def test_residue_needs_every_cell():
 
 
 # ------------------------------------------------------------------------------
+# step_memory
+# ------------------------------------------------------------------------------
+
+def step_input(rising, slot=9):
+    """Full scale, changing sign in the middle of window 9, which belongs to cell 1."""
+    middle = seconds(edge(slot) + SLOT_TICKS // 2)
+    low, high = (-0.5, 0.5) if rising else (0.5, -0.5)
+    return lambda time: np.interp(time, [0, middle - TICK, middle + TICK], [low, low, high])
+
+
+def step_run(rising, errors, slots=16):
+    """errors: input-referred error of windows 10, 11 and 12, the first three after the step."""
+    offsets = dict(zip((10, 11, 12), errors))
+    data, _ = run(step_input(rising), slots, transfer=lambda cell, x, index: CELL_GAIN * (x + offsets.get(index, 0.0)))
+    return data
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_step_memory(rising):
+    direction = 1 if rising else -1
+    figures = benches.step_memory(step_run(rising, (direction * 4e-4, direction * 1.2e-3, -direction * 2e-4)))
+    assert figures["step_first_pct"] == pytest.approx(0.04, abs=1e-4)
+    assert figures["step_second_pct"] == pytest.approx(0.12, abs=1e-4)
+    assert figures["step_third_pct"] == pytest.approx(-0.02, abs=1e-4)
+
+
+def test_step_memory_settled():
+    figures = benches.step_memory(step_run(True, (0.0, 0.0, 0.0)))
+    assert all(value == pytest.approx(0.0, abs=1e-6) for value in figures.values())
+
+
+def test_step_memory_needs_one_step():
+    data, _ = run(residue_input, 34)
+    with pytest.raises(MeasureError):
+        benches.step_memory(data)
+
+
+def test_step_memory_needs_the_cycle_after():
+    with pytest.raises(MeasureError):
+        benches.step_memory(step_run(True, (0.0, 0.0, 0.0), slots=13))
+
+
+def test_step_memory_needs_held_nodes():
+    data = step_run(True, (0.0, 0.0, 0.0))
+    del data["cn2"]
+    with pytest.raises(MeasureError):
+        benches.step_memory(data)
+
+
+# ------------------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------------------
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_bench  # noqa: E402
+import model_residue  # noqa: E402
 from measure import model, table  # noqa: E402
 from measure.table import MeasureError  # noqa: E402
 
@@ -360,3 +361,28 @@ def test_model_missing_parameter_fails(tmp_path):
     params = {name: value for name, value in PARAMS.items() if name != "droop_per_ns"}
     done, _ = run_icarus(tmp_path, params, 0.3)
     assert done.returncode != 0 or "FATAL" in done.stdout.upper()
+
+
+# ------------------------------------------------------------------------------
+# Model on the residue bench's stimulus
+# ------------------------------------------------------------------------------
+
+
+def test_model_residue_missing_table_fails(tmp_path):
+    params = tmp_path / "model.params"
+    params.write_text("".join(f"{name} {value}\n" for name, value in PARAMS.items()))
+    with pytest.raises(MeasureError):
+        model_residue.main([str(tmp_path / "residue.dat"), str(params), str(tmp_path / "out")])
+
+
+def test_model_residue_table_without_slot_lines_fails(tmp_path):
+    names = ["time", "vin", "vout"]
+    path = tmp_path / "residue.dat"
+    np.savetxt(path, np.zeros((20, 3)) + np.arange(20)[:, None] * [1e-9, 0, 0], header=" ".join(names), comments="")
+    with pytest.raises(MeasureError):
+        model_residue.main([str(path), str(tmp_path / "model.params"), str(tmp_path / "out")])
+
+
+def test_model_residue_usage():
+    with pytest.raises(MeasureError):
+        model_residue.main([])

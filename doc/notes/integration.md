@@ -64,6 +64,11 @@ time constant of y (0.1 ns) over the 10 ns window. A ramp fits it out as gain.
 Fix: not made yet. The y and z nodes need less capacitance or a switch stage whose
 source does not move with the signal current.
 
+Later runs do not bear this cause out. The residue bench now reads 0.046% in the first
+window after a step at tt, and a block bench of the front end and core reads the largest
+error in the second window after the step, which a handover through y can't give
+(Real-number model: design notes, section 6).
+
 ## Copied device lines in the stability and front-end benches
 
 Symptom: on reading the benches again, the steering switches that load yp, yn, zp and zn

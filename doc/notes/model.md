@@ -128,11 +128,60 @@ current first dips against the step for about 0.1 ns, which two poles do not fol
 residue 2.5% rms of the step at tt), and its area is kept in the lag.
 
 In the window that starts 5 ns after a full-scale step, the front end alone leaves 0.002%
-of the step (front_step at tt) and the model's two poles 0.034%. The design review records 0.16 to 0.25% in the first window after a full-scale
-step (residue bench by hand, four corners, schematic), and the design note on integration a
-drift of 0.013 to 0.043% after each step (tt, schematic). Neither was rerun here. The
-front end alone shows neither, so neither comes from its own response, and the model
-carries neither.
+of the step (front_step at tt) and the model's two poles 0.034%. A copy of the bench run by
+hand to 60 ns after the last step left no more than 0.0006% from 10 ns on.
+
+The step_memory bench holds the front end, the levels block and the extracted core with
+its N-steer, P-steer and reset drivers, whose slot lines come from the stand-in slot
+sources through kit buffers. The mux and the select drivers are left out. The input steps
+from +0.5 V to -0.5 V in the middle of a window, and each of the three windows after the
+step is compared with the same cell's window one cycle later through the held difference
+just after the window. The table gives the errors at tt, referred to the input, where a
+positive error lies beyond the settled value in the direction of the step. The bench
+column comes from `signoff sim` at commit 65ce530 with this bench added (extracted core,
+87 CPU-seconds). The residue columns come from the residue bench at tt (whole circuit,
+extracted core, same commit, about 7 CPU-minutes), each read-out against the mean of the
+same cell's read-outs at that level 40 ns or more later, read from the listing that
+`make model-residue` writes.
+
+| Window after the step | step_memory | Residue, falling step | Residue, rising step |
+|---|---|---|---|
+| first | 0.046% | 0.008% | 0.029% |
+| second | 0.138% | 0.086% | 0.093% |
+| third | 0.061% | 0.029% | 0.043% |
+
+The error is largest in the second window, so it is not the handover through the
+transconductor output (design note on integration), which would fall in the first window
+alone. Three runs of the bench by hand at tt narrow it down. With vhn, vlp and vrst from
+sources, the first and second windows read 0.049% and 0.139%, so the rails do not carry
+it. With the input at -0.5 V for one window only, the three windows after the return to
++0.5 V read -0.013%, 0.138% and 0.061%, which is the single step's response less that of
+the step two windows earlier (-0.012%, 0.138% and 0.058%). The memory is therefore linear
+in the input and follows the time since the step, and not the history of the cell that
+integrates. The regulated cascode's source and booster output settle by the second
+window, and y within each window. Only the differential voltage of z (the P-steer
+sources) follows the same course, 1.56 mV in the second window against 1.38 mV settled.
+The path that holds this memory was not found, so the model carries no term for it.
+
+The model was run on the residue bench's input, slot lines and reset phases with the
+parameter set of `tests/cases/model_tt.params`, and read where the transistors are read
+(`scripts/model_residue.py` on the residue run above, the steps of `make model-residue`).
+The table compares the residue bench's figures.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| step_error_pct | 0.046% | 0.044% |
+| tail_pct | 0.092% | 0.005% |
+
+The two step errors agree in size only. The model's first window after a step reads
+0.04% short of its settled value, from the slow pole, where the transistors' reads beyond
+it, and the model's later windows lie within 0.005% of settled, where the transistors'
+second window reads 0.09% beyond. Most of the transistors' tail_pct comes from the
+windows before the first step, which read 0.05% to 0.12% below the same cells' read-outs
+after the last step. This is the start-up drift of section 4, which the model does not
+carry either. The design review records 0.16 to 0.25% in the first window after a
+full-scale step (residue bench by hand, four corners, schematic), against the 0.046% that
+the residue bench reads now at tt. The other corners were not rerun.
 
 ## 7 Planted fault
 
