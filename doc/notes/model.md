@@ -138,9 +138,9 @@ from +0.5 V to -0.5 V in the middle of a window, and each of the three windows a
 step is compared with the same cell's window one cycle later through the held difference
 just after the window. The table gives the errors at tt, referred to the input, where a
 positive error lies beyond the settled value in the direction of the step. The bench
-column comes from `signoff sim` at commit 65ce530 with this bench added (extracted core,
+column comes from `signoff sim` on the tree of commit 7c21329 (extracted core,
 87 CPU-seconds). The residue columns come from the residue bench at tt (whole circuit,
-extracted core, same commit, about 7 CPU-minutes), each read-out against the mean of the
+extracted core, same tree, about 7 CPU-minutes), each read-out against the mean of the
 same cell's read-outs at that level 40 ns or more later, read from the listing that
 `make model-residue` writes.
 
@@ -149,6 +149,10 @@ same cell's read-outs at that level 40 ns or more later, read from the listing t
 | first | 0.046% | 0.008% | 0.029% |
 | second | 0.138% | 0.086% | 0.093% |
 | third | 0.061% | 0.029% | 0.043% |
+
+At ss_cold the bench reads -0.067%, 0.139% and 0.071% (same tree, 82 CPU-seconds). The
+first window there reads short of the settled value, likely because of the front end's
+longer lag at that corner, and the second and third read as at tt.
 
 The error is largest in the second window, so it is not the handover through the
 transconductor output (design note on integration), which would fall in the first window
