@@ -141,8 +141,8 @@ positive error lies beyond the settled value in the direction of the step. The b
 column comes from `signoff sim` on the tree of commit 7c21329 (extracted core,
 87 CPU-seconds). The residue columns come from the residue bench at tt (whole circuit,
 extracted core, same tree, about 7 CPU-minutes), each read-out against the mean of the
-same cell's read-outs at that level 40 ns or more later, read from the listing that
-`make model-residue` writes.
+same cell's read-outs at that level 40 ns or more later, worked out by hand from the
+run's read-outs.
 
 | Window after the step | step_memory | Residue, falling step | Residue, rising step |
 |---|---|---|---|
@@ -150,13 +150,24 @@ same cell's read-outs at that level 40 ns or more later, read from the listing t
 | second | 0.138% | 0.086% | 0.093% |
 | third | 0.061% | 0.029% | 0.043% |
 
-At ss_cold the bench reads -0.067%, 0.139% and 0.071% (same tree, 82 CPU-seconds). The
-first window there reads short of the settled value, likely because of the front end's
-longer lag at that corner, and the second and third read as at tt.
+The next table gives the bench at the other corners, on the same tree, with the CPU time of
+each run.
+
+| Window after the step | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|
+| first | -0.067% | 0.022% | 0.016% |
+| second | 0.139% | 0.122% | 0.142% |
+| third | 0.071% | 0.048% | 0.054% |
+| CPU seconds | 82 | 82 | 94 |
+
+The first window at ss_cold reads short of the settled value, likely because of the front
+end's longer lag at that corner. The second window reads 0.12% to 0.14% beyond it at every
+corner.
 
 The error is largest in the second window, so it is not the handover through the
 transconductor output (design note on integration), which would fall in the first window
-alone. Three runs of the bench by hand at tt narrow it down. With vhn, vlp and vrst from
+alone. Four runs of variants of the bench by hand at tt, whose decks were not kept,
+narrow it down. With vhn, vlp and vrst from
 sources, the first and second windows read 0.049% and 0.139%, so the rails do not carry
 it. With the input at -0.5 V for one window only, the three windows after the return to
 +0.5 V read -0.013%, 0.138% and 0.061%, which is the single step's response less that of
@@ -169,7 +180,8 @@ The path that holds this memory was not found, so the model carries no term for 
 
 The model was run on the residue bench's input, slot lines and reset phases with the
 parameter set of `tests/cases/model_tt.params`, and read where the transistors are read
-(`scripts/model_residue.py` on the residue run above, the steps of `make model-residue`).
+(`scripts/model_residue.py` on the residue run above, as `make model-residue` does with the
+parameter set of `make model-params`).
 The table compares the residue bench's figures.
 
 | Figure | Transistors | Model |
