@@ -207,6 +207,11 @@ unless the entry names another run.
        four corners (by hand, design note on the reset); the first
        window after a full-scale step is 0.16 to 0.25% off and the drift after it 0.07 to
        0.12% (residue bench by hand, four corners, schematic). The drift's source is not found.
+       They are now rows step_error and step_tail. On the extracted core the first window
+       reads 0.0024 to 0.0695% off and the drift 0.086 to 0.112% (make datasheet-sim by hand);
+       step_tail misses at ss_cold and ff_hot and is in the pending list. The step_memory block
+       bench shows the memory peaking in the second window after a step, so a handover through
+       y, which would fall in the first window only, is not its cause.
    * - R23
      - CI took 66 minutes and 446 CPU-minutes, and would not land on 2 cores.
      - serious
