@@ -208,9 +208,8 @@ shown as not measured.
 .. begin electrical: written by make datasheet from the sign-off report
 
 The table gives each row's limit, its figure at tt and its worst figure over the corners and
-samples that the row names, from signoff sim runs by hand of the blocks, noise and residue
-benches at commit 532ae28 on 2026-12-24. A row that this run did not measure is marked so and
-has no figure.
+samples that the row names, from the CI run of commit 5ca7c57 on 2026-12-24. A row that this run
+did not measure is marked so and has no figure.
 
 .. list-table::
    :header-rows: 1
@@ -226,84 +225,84 @@ has no figure.
      - status
    * - ``function_tt``
      - at most 0
+     - 0
+     - 0
      -
-     -
-     -
-     - ramp
-     -
-     - not measured
+     - ramp, tt
+     - core extracted, the rest schematic
+     - met
    * - ``function``
      - at most 0
+     - 0
+     - 0
      -
-     -
-     -
-     - ramp
-     -
-     - not measured
+     - ramp, tt
+     - core extracted, the rest schematic
+     - met
    * - ``inl``
      - at most 0.5
-     -
-     -
+     - 0.09485
+     - 0.13926
      - %
-     - ramp
-     -
-     - not measured
+     - ramp, ss_hot
+     - core extracted, the rest schematic
+     - met
    * - ``inl_typ_stretch``
      - at most 0.25
-     -
-     -
+     - 0.09485
+     - 0.09485
      - %
-     - ramp
-     -
-     - not measured
+     - ramp, tt
+     - core extracted, the rest schematic
+     - met (stretch)
    * - ``channel_offset_spread``
      - at most 0.1
-     -
-     -
+     - 0.0034131
+     - 0.0061088
      - %
-     - ramp
-     -
-     - not measured
+     - ramp, ss_hot
+     - core extracted, the rest schematic
+     - met
    * - ``offset_sigma``
      - at most 0.1
-     -
-     -
+     - 0.074086
+     - 0.09519
      - %
-     - mismatch
-     -
-     - not measured
+     - mismatch, ss_hot, sigma of 16 samples
+     - core extracted, the rest schematic
+     - met
    * - ``channel_gain_spread``
      - at most 0.15
-     -
-     -
+     - 0.020256
+     - 0.027656
      - %
-     - ramp
-     -
-     - not measured
+     - ramp, ss_hot
+     - core extracted, the rest schematic
+     - met
    * - ``gain_mismatch_sigma``
      - at most 0.15
-     -
-     -
+     - 0.16281
+     - 0.40563
      - %
-     - mismatch
-     -
-     - not measured
+     - mismatch, ss_cold, sigma of 16 samples
+     - core extracted, the rest schematic
+     - missed
    * - ``gain_40mhz``
      - at least -0.5, at most 0.5
-     -
-     -
+     - -0.15332
+     - -0.32127
      - dB
-     - sine40
-     -
-     - not measured
+     - sine40, ss_cold
+     - core extracted, the rest schematic
+     - met
    * - ``droop``
      - at most 0.1
-     -
-     -
+     - 0.060429
+     - 0.069286
      - %
-     - droop
-     -
-     - not measured
+     - droop, ss_hot
+     - core extracted, the rest schematic
+     - met
    * - ``reset_residue``
      - at most 0.01
      - 0.0069167
@@ -338,28 +337,28 @@ has no figure.
      - met
    * - ``mux_settling``
      - at most 0.1
-     -
-     -
+     - 0.032751
+     - 0.041285
      - %
-     - settle
-     -
-     - not measured
+     - settle, ff_hot
+     - core extracted, the rest schematic
+     - met
    * - ``held_cm``
      - at most 200
-     -
-     -
+     - 45.628
+     - 74.117
      - mV
-     - ramp
-     -
-     - not measured
+     - ramp, ff_hot
+     - core extracted, the rest schematic
+     - met
    * - ``held_cm_vcm``
      - at most 200
-     -
-     -
+     - 109.67
+     - 139.53
      - mV
-     - droop
-     -
-     - not measured
+     - droop, ff_hot vcm=1.55
+     - core extracted, the rest schematic
+     - met
    * - ``input_cap``
      - at most 100
      - 66.05
@@ -386,12 +385,12 @@ has no figure.
      - met
    * - ``power``
      - at most 12
-     -
-     -
+     - 10.975
+     - 10.975
      - mW
-     - ramp
-     -
-     - not measured
+     - ramp, tt
+     - core extracted, the rest schematic
+     - met
    * - ``block_power``
      - at most 12
      - 10.794
@@ -402,76 +401,76 @@ has no figure.
      - met
    * - ``loop_phase_margin``
      - at least 60
-     -
-     -
+     - 69.52
+     - 64.049
      - deg
-     - stability
-     -
-     - not measured
+     - stability, ff_hot
+     - core extracted, the rest schematic
+     - met
    * - ``bias_startup``
      - at most 5
-     -
-     -
+     - 0.086743
+     - 0.14046
      - us
-     - startup
-     -
-     - not measured
+     - startup, ss_hot t_ramp=1e-08
+     - schematic
+     - met
    * - ``model_agreement``
      - at most 0.2
-     -
-     -
+     - 0.11154
+     - 0.13266
      - %
+     - model, ss_cold
      - model
-     - model
-     - not measured
+     - met
    * - ``sfdr_stretch``
      - at least 55
-     -
-     -
+     - 61.513
+     - 56.615
      - dB
+     - model, ss_hot
      - model
-     - model
-     - not measured
+     - met (stretch)
    * - ``sequencer_bench``
      - at most 0
+     - 0
+     - 0
      -
-     -
-     -
-     - seqbench
+     - seqbench, tt
      - sequencer RTL
-     - not measured
+     - met
    * - ``sequencer_reset``
      - at most 0
+     - 0
+     - 0
      -
-     -
-     -
-     - seqbench
+     - seqbench, tt
      - sequencer RTL
-     - not measured
+     - met
    * - ``sequencer_routing``
      - at most 0
+     - 0
+     - 0
      -
-     -
-     -
-     - seqflow
+     - seqflow, tt
      - sequencer flow
-     - not measured
+     - met
    * - ``sequencer_setup``
      - at least 0
-     -
-     -
+     - 1.8319
+     - 1.8319
      - ns
-     - seqflow
+     - seqflow, tt
      - sequencer flow
-     - not measured
+     - met
    * - ``sequencer_hold``
      - at least 0
-     -
-     -
+     - 0.0975
+     - 0.0975
      - ns
-     - seqflow
+     - seqflow, tt
      - sequencer flow
-     - not measured
+     - met
 
 .. end electrical: written by make datasheet from the sign-off report
 
@@ -489,10 +488,9 @@ held value is read at the end of its hold.
 
 The table gives cell 1's held value at +0.5 V differential input when its window ends 50 ps
 late, against the same run with the window on time, at each corner, from the blocks bench (core
-extracted, the rest schematic), of signoff sim runs by hand of the blocks, noise and residue
-benches at commit 532ae28 on 2026-12-24. The bench moves the slot edge that ends the window, so
-the N-steer driver that closes this cell and the one that opens the next both switch 50 ps
-later.
+extracted, the rest schematic), of the CI run of commit 5ca7c57 on 2026-12-24. The bench moves
+the slot edge that ends the window, so the N-steer driver that closes this cell and the one that
+opens the next both switch 50 ps later.
 
 .. list-table::
    :header-rows: 1
@@ -553,8 +551,7 @@ The table gives the capacitance seen at each input pin in each phase of cell 0, 
 differential input, at each corner. Each figure is the charge drawn through the pin's 50 ohm
 source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), less the
 charge of the same interval in a run without the pulse, over the step. It comes from the blocks
-bench (core extracted, the rest schematic), of signoff sim runs by hand of the blocks, noise and
-residue benches at commit 532ae28 on 2026-12-24.
+bench (core extracted, the rest schematic), of the CI run of commit 5ca7c57 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -622,8 +619,8 @@ of the previous sample on the held nodes just before a window.
 .. begin steps: written by make datasheet from the sign-off report
 
 The table gives the step figures at each corner, in % of full scale referred to the input, from
-the residue bench (core extracted, the rest schematic), of signoff sim runs by hand of the
-blocks, noise and residue benches at commit 532ae28 on 2026-12-24.
+the residue bench (core extracted, the rest schematic), of the CI run of commit 5ca7c57 on
+2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -674,8 +671,7 @@ into one cell's conducting steering pair, weighted by the 10 ns window (sin(pi f
 squared, 1 kHz to 10 GHz), the held difference of a cell in reset (its kT/C, 1 kHz to 100 GHz),
 and the mux output with a held channel shown (1 kHz to 10 GHz). The three are referred to the
 input through the held gain and the mux gain that the bench measures, and added as powers.
-Figures are from signoff sim runs by hand of the blocks, noise and residue benches at commit
-532ae28 on 2026-12-24.
+Figures are from the CI run of commit 5ca7c57 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -759,9 +755,8 @@ the input source and anything after outp and outn.
 
 The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) and 100
 MS/s, from the blocks bench (core extracted, the rest schematic), which feeds each block from
-its own supply, and the whole circuit's from the power row of the ramp bench, which this run did
-not run, both of signoff sim runs by hand of the blocks, noise and residue benches at commit
-532ae28 on 2026-12-24.
+its own supply, and the whole circuit's from the power row of the ramp bench (core extracted,
+the rest schematic), both of the CI run of commit 5ca7c57 on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -796,10 +791,10 @@ not run, both of signoff sim runs by hand of the blocks, noise and residue bench
      - 10.79
    * - whole circuit, power row (ramp bench)
      - vdd, vddl
-     - not measured
+     - 10.98
    * - rest: sequencer, clock cell and the difference between the benches
      - vddl, vdd
-     - not measured
+     - 0.18
 
 .. end power: written by make datasheet from the sign-off report
 

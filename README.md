@@ -39,7 +39,7 @@ benches and the stock OpenROAD flow. The table is written by `make results` from
 report of the CI run that it names.
 
 <!-- begin results: written by make results from the sign-off report -->
-The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit 01ab2d0 on 2026-12-24.
+The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit 5ca7c57 on 2026-12-24.
 
 | row | limit | typical | worst | unit | where worst | status | what it is |
 |---|---|---|---|---|---|---|---|
@@ -56,17 +56,24 @@ The table gives each row's figure at tt and its worst over the corners and sampl
 | inl_typ_stretch | at most 0.25 | 0.09485 | 0.09485 | % | tt | met on the schematic (stretch) | inl_typ_stretch |
 | loop_phase_margin | at least 60 | 69.52 | 64.049 | deg | ff_hot | met on the schematic | smallest phase margin over every feedback loop of the design, loaded as in the circuit |
 | bias_startup | at most 5 | 0.086743 | 0.14046 | us | ss_hot t_ramp=1e-08 | met on the schematic | time from the supply passing 90% until every bias current of the generator stays within 5% of its final value, for a 10 ns and a 100 us supply ramp |
-| model_agreement | at most 0.2 |  |  | % |  | not measured | largest difference between the model's and the transistors' sampled values on a 16-step ramp, with the model's parameters taken from block simulations at the same corner |
-| sfdr_stretch | at least 55 |  |  | dB |  | not measured (stretch) | spurious-free dynamic range of the model for a 12.5 MHz full-scale input |
-| sequencer_bench | at most 0 |  |  |  |  | not measured | failed checks of the self-checking bench around the model |
-| sequencer_reset | at most 0 |  |  |  |  | not measured | output bits that are unknown after reset, in Icarus |
-| sequencer_routing | at most 0 |  |  |  |  | not measured | routing and DRC violations left by the stock OpenROAD flow |
-| sequencer_setup | at least 0 |  |  | ns |  | not measured | worst setup slack over the slow and fast corners with a 5% derate |
-| sequencer_hold | at least 0 |  |  | ns |  | not measured | worst hold slack over the slow and fast corners with a 5% derate |
+| model_agreement | at most 0.2 | 0.11154 | 0.13266 | % | ss_cold | met on the schematic | largest difference between the model's and the transistors' sampled values on a 16-step ramp, with the model's parameters taken from block simulations at the same corner |
+| sfdr_stretch | at least 55 | 61.513 | 56.615 | dB | ss_hot | met on the schematic (stretch) | spurious-free dynamic range of the model for a 12.5 MHz full-scale input |
+| sequencer_bench | at most 0 | 0 | 0 |  | tt | met | failed checks of the self-checking bench around the model |
+| sequencer_reset | at most 0 | 0 | 0 |  | tt | met | output bits that are unknown after reset, in Icarus |
+| sequencer_routing | at most 0 | 0 | 0 |  | tt | met | routing and DRC violations left by the stock OpenROAD flow |
+| sequencer_setup | at least 0 | 1.8319 | 1.8319 | ns | tt | met | worst setup slack over the slow and fast corners with a 5% derate |
+| sequencer_hold | at least 0 | 0.0975 | 0.0975 | ns | tt | met | worst hold slack over the slow and fast corners with a 5% derate |
 | channel_offset_spread | at most 0.1 | 0.0034131 | 0.0061088 | % | ss_hot | met on the schematic | largest channel offset from the mean of the four, from each channel's own line on the ramp; a fixed offset between channels passes the sigma row |
 | channel_gain_spread | at most 0.15 | 0.020256 | 0.027656 | % | ss_hot | met on the schematic | largest channel gain deviation from the mean of the four, from each channel's own line on the ramp |
 | reset_residue | at most 0.01 | 0.0069167 | 0.0083242 | % | ff_hot | met on the schematic | held-node residue, cp - cn just before a window after a full-scale sample of the other sign against the same after a sample of the same sign, every cell at every sign change, referred to the input, at 45% clock duty |
 | held_cm_vcm | at most 200 | 109.67 | 139.53 | mV | ff_hot vcm=1.55 | met on the schematic | held common mode at the ends of the input common-mode range, full-scale input |
+| step_error | at most 0.5 | 0.045882 | 0.069506 | % | ss_cold | met on the schematic | read-out error of the first window after a full-scale input step, against the settled read-outs of that cell at the new level, referred to the input; held to the INL limit, so that a sample after a step is as good as one on a ramp |
+| step_tail | at most 0.1 | 0.092466 | 0.11165 | % | ss_cold | missed on the schematic | largest drift of one cell's read-out samples at one input level, after start-up and after each full-scale step, referred to the input; held to 0.1% of full scale, as droop, mux settling and offset are |
+| window_late | at least 0.2, at most 0.3 | 0.24957 | 0.24873 | % | ff_hot | met on the schematic | change of the held value, referred to the input, when the end of a window at full-scale input comes 50 ps late; integration makes it 0.5 V x 50 ps / 10 ns = 0.25% of full scale, and 20% is left for the shape of the handover |
+| input_cap | at most 100 | 66.05 | 66.98 | fF | ss_cold | met on the schematic | largest capacitance at inp or inn in the reset, integrate and hold slots of a cell, from the charge of each edge of a 20 mV pulse through 50 ohm; the triode gate (9.6 um2 at 4.65 fF/um2) and 20 fF of wiring give about 65 fF, and 35 fF is left for overlap and fringe |
+| input_cap_change | at most 1 | 0.17718 | 0.21851 | fF | ss_cold | met on the schematic | largest change of the capacitance at inp or inn between the reset, integrate and hold slots; 1 fF is under 2% of the input capacitance, where a switched-capacitor input would add and remove its 2 pF hold capacitor |
+| block_power | at most 12 | 10.794 | 10.794 | mW | tt | met on the schematic | power of the front end, the mux and the switch drivers, each on its own supply, at 100 MS/s; the sequencer is not in this bench |
+| input_noise | at most 0.11 | 0.076107 | 0.088089 | % | ss_cold | met on the schematic | rms noise of one sample referred to the input, an estimate from .noise (ngspice has no periodic noise analysis): the front end into one cell weighted by the 10 ns window, the reset noise left on a cell, and the mux output over its whole band; held below the quantization noise of 8 bits (0.113%), the resolution that the 0.5% INL limit supports |
 <!-- end results: written by make results from the sign-off report -->
 
 The transfer and INL of the ramp at tt (extracted core) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the CI run named in the table. `make ramp-plot` makes the same plot from a fresh run, in `build/ramp_tt.png`.
@@ -152,17 +159,22 @@ holds both stand-ins to the sequencer's timing.
 <!-- begin run times: written by make results from the sign-off report -->
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| droop | 12 | 1.2 | 14.2 |
-| mismatch | 64 | 2.2 | 139.1 |
-| ramp | 4 | 16.0 | 64.2 |
-| residue | 4 | 6.6 | 26.4 |
-| settle | 4 | 2.8 | 11.3 |
-| sine40 | 4 | 5.4 | 21.6 |
-| stability | 4 | 0.1 | 0.6 |
+| blocks | 4 | 1.6 | 6.5 |
+| droop | 12 | 1.4 | 16.5 |
+| mismatch | 64 | 2.6 | 169.4 |
+| model | 4 | 5.4 | 21.6 |
+| noise | 4 | 0.1 | 0.3 |
+| ramp | 4 | 19.9 | 79.6 |
+| residue | 4 | 7.9 | 31.4 |
+| seqbench | 1 | 0.1 | 0.1 |
+| seqflow | 1 | 1.6 | 1.6 |
+| settle | 4 | 3.1 | 12.4 |
+| sine40 | 4 | 6.0 | 24.1 |
+| stability | 4 | 0.2 | 0.7 |
 | startup | 8 | 0.0 | 0.2 |
-| all benches | | | 278 |
+| all benches | | | 364 |
 
-The whole CI run took 52 minutes of wall time on 8 cores. On 2 cores its benches alone would take about 139 minutes, so the run would take about 156 minutes there.
+The whole CI run took 58 minutes of wall time on 8 cores and 370 CPU-minutes, the planted faults and the tests included. On 2 cores it would take at least 185 minutes.
 <!-- end run times: written by make results from the sign-off report -->
 
 ## 6 Repository
