@@ -853,10 +853,8 @@ The table gives the controls of cell k.
 
 Each plot names its run and its netlist in its title.
 
-The transfer and INL of the ramp at tt are shown below, from the ramp run at tt of the CI run
-of commit 01ab2d0 (extracted core, the rest schematic). That plot's title still reads
-"schematic", which is wrong for its run. Its generator now reads the netlist from the run, and
-make datasheet-plots redraws it from the ramp of the next CI run.
+The transfer and INL of the ramp at tt are shown below, drawn by make datasheet-plots from the
+ramp run at tt of the CI run of commit 5ca7c57 (extracted core, the rest schematic).
 
 .. image:: ramp_tt.png
    :width: 90%
@@ -869,8 +867,8 @@ make gain-plot runs it). The 0.5 dB lines are the limits of the gain_40mhz row.
    :width: 90%
 
 The mux output after each select edge of full-scale steps between consecutive channels is
-shown below, from the settle bench at tt (signoff sim by hand at commit 176b2e7, as make
-settle-plot runs it). Each trace is taken against its own value 9 ns after the select edge,
+shown below, drawn by make datasheet-plots from the settle run at tt of the CI run of commit
+5ca7c57 (extracted core, the rest schematic). Each trace is taken against its own value 9 ns after the select edge,
 and the red line marks the read-out at 8 ns.
 
 .. image:: settle_tt.png
