@@ -292,22 +292,13 @@ def power(report, name):
     return intro + list_table(["block", "supply", "power (mW)"], rows, [60, 15, 15])
 
 
-def replace(text, section, lines):
-    begin, end = MARK.format("begin", section), MARK.format("end", section)
-    if begin not in text or end not in text:
-        raise SystemExit(f"datasheet_tables: the target has no {section} markers")
-    head, rest = text.split(begin, 1)
-    _, tail = rest.split(end, 1)
-    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
-
-
 def main(report, target):
     report, target = Path(report), Path(target)
     name = run_name(report)
     text = target.read_text()
     for section, make in (("electrical", electrical), ("window", window), ("input capacitance", input_capacitance),
                           ("steps", steps), ("noise", noise), ("power", power)):
-        text = replace(text, section, make(report, name))
+        text = results_table.replace(text, section, make(report, name), mark=MARK, gap="\n")
     target.write_text(text)
     print(f"datasheet_tables: {target} from {report}")
 

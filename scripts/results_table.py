@@ -101,13 +101,14 @@ def times(report, facts):
     return lines + ["", text]
 
 
-def replace(text, name, lines):
-    begin, end = MARK.format("begin", name), MARK.format("end", name)
+def replace(text, name, lines, mark=MARK, gap=""):
+    """Put lines between the begin and end markers of name; reStructuredText wants a blank gap."""
+    begin, end = mark.format("begin", name), mark.format("end", name)
     if begin not in text or end not in text:
-        raise SystemExit(f"results_table: the target has no {name} markers")
+        raise SystemExit(f"{Path(sys.argv[0]).stem}: the target has no {name} markers")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+    return head + begin + "\n" + gap + "\n".join(lines) + "\n" + gap + end + tail
 
 
 def main(report, target):
