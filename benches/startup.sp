@@ -22,6 +22,12 @@ XLN ln nb 0 0 sg13_hv_nmos w=40u l=2u ng=20 as=11p ad=10p ps=55u pd=50u
 XLP lp pb vdd vdd sg13_hv_pmos w=36u l=2u ng=6 as=12p ad=9p ps=52u pd=39u
 RLN vdd ln 10k
 RLP lp 0 10k
+
+* the mux's eight follower sinks and two output follower sources
+XLNM lnm nb 0 0 sg13_hv_nmos w=480u l=4u ng=48 as=125p ad=120p ps=525u pd=504u
+XLPM lpm pb vdd vdd sg13_hv_pmos w=420u l=2u ng=42 as=110p ad=105p ps=462u pd=441u
+RLNM vdd lnm 2k
+RLPM lpm 0 2k
 XCMS vdd pcm zp zn cmsource
 RZP zp 0 5k
 RZN zn 0 5k

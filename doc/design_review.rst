@@ -16,7 +16,7 @@ made in the first build (levels with a vcm port, the sequencer's output register
 driver variants, the added rows) added R12 to R18. The review of the first landing added
 R19 to R26, a fresh reading of the plan for window edges from one clock edge added R27
 to R32, and the drawn core added R33. The review of the drawn-core landings added R34 to
-R38, and a fresh reading of the gain-matching plan added R39 to R41. Each finding is covered by a bench or a
+R38, and a fresh reading of the gain-matching plan added R39 to R41. R42 is the offset at ss_hot pooled over four channels. Each finding is covered by a bench or a
 run, named in the table with its state in the CI run of 23 December 2026 on the schematic,
 unless the entry names another run.
 
@@ -302,8 +302,8 @@ unless the entry names another run.
      - serious
      - Size the mux's sinks by area and its followers within R40, and shorten the N-steer
        both-on time with the retimed stage of R34. Aim at 0.085% or less at every corner.
-     - row offset_sigma at four corners. Open: met at 0.074 to 0.095% (CI run of 01ab2d0,
-       extracted core), above the 0.085% aim at ss_hot; no resize has been made.
+     - row offset_sigma at four corners. Open: the sinks are resized (R42), and the pooled
+       offset at ss_hot stays above the 0.085% aim (pending list, offset-ss_hot).
    * - R36
      - The nominal mismatch bench does not agree with the ramp: its channels sit from -0.047%
        to +0.026% in offset and from -0.039% to +0.036% in gain at tt, against the ramp's
@@ -346,7 +346,8 @@ unless the entry names another run.
      - Hold reset_residue at ss_hot as a condition of any resize, size the sinks by area
        first, and grow the follower only with the reset switches scaled to keep the reset time
        constant at or below 0.48 ns.
-     - rows offset_sigma and reset_residue at four corners. Open: no resize has been made.
+     - rows offset_sigma and reset_residue at four corners. The sinks are at four times the
+       area; both follower cuts missed reset_residue at ss_hot (design note on the output mux).
    * - R41
      - A steering cut that dips y by 100 to 125 mV leaves about 35 mV of the 0.1 V saturation
        margin, and no printed figure shows it.
@@ -355,3 +356,9 @@ unless the entry names another run.
        included; a cut that leaves less than 0.1 V has INL and gain given at that corner.
      - ramp at four corners. Open: the ramp prints the node minima y_min_v and vdd_z_min_v,
        not margins to saturation, and no new steering cut has been built.
+   * - R42
+     - Channel offset pooled over four channels reads 0.117% at ss_hot; the mux's followers
+       and sinks alone give 0.103%.
+     - minor
+     - Sinks at four times the area.
+     - mux_offset_sigma; make offset-pooled. Open: 0.112%, in the pending list.

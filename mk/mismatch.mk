@@ -17,7 +17,7 @@ OFFSET_RUN := build/offset_pooled
 .PHONY: offset-pooled
 
 # channel offset and gain at ss_hot pooled over the four channels, 32 samples,
-# about 2 CPU-hours
+# about 100 CPU-minutes
 offset-pooled: all
 	signoff sim signoff/mooringhold.toml mismatch --corner ss_hot --samples 32 -j $(shell nproc) --out $(OFFSET_RUN) || echo "offset-pooled: signoff sim reported failures, counted below"
 	$(PYTHON) scripts/sigma_bounds.py $(OFFSET_RUN) mismatch 'offset_ch*_pct' 'gain_ch*_pct' offset_dev_pct > $(OFFSET_RUN)/sigma.txt; \

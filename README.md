@@ -106,10 +106,12 @@ make test
 build, then the tests beside the sign-off). `make results REPORT=build/signoff/mooringhold`
 writes the tables of this README and of the datasheet from a sign-off report, and
 `make datasheet-plots REPORT=...` draws the ramp and settle plots from its tt runs. `make layout` draws the core in `build/layout/core.gds`, and
-`make layout-check` runs its DRC, LVS and extraction. Two longer runs stay outside CI:
+`make layout-check` runs its DRC, LVS and extraction. Three longer runs stay outside CI:
 `make crossings` runs the block benches at the crossing corners and writes
-doc/crossings.rst (about 63 CPU-minutes), and `make mismatch-200` runs the mismatch bench with
-200 samples at tt and ss_cold and prints each sigma with its 95% bounds (about 18 CPU-hours).
+doc/crossings.rst (about 63 CPU-minutes), `make mismatch-200` runs the mismatch bench with
+200 samples at tt and ss_cold and prints each sigma with its 95% bounds (about 18 CPU-hours),
+and `make offset-pooled` runs it with 32 samples at ss_hot and pools the channel offset and
+gain sigma over the four channels of each sample (about 100 CPU-minutes).
 
 The model and the logic have their own targets. `make model-params` runs the model bench at
 tt and writes the parameter set tests/cases/model_tt.params, and `make model-heldout` compares
