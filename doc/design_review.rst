@@ -358,7 +358,7 @@ unless the entry names another run.
        not margins to saturation, and no new steering cut has been built.
    * - R42
      - Channel offset pooled over four channels reads 0.117% at ss_hot; the mux's followers
-       and sinks alone give 0.103%.
+       and sinks alone give 0.10%.
      - minor
      - Sinks at four times the area.
      - mux_offset_sigma; make offset-pooled. Open: 0.112%, in the pending list.

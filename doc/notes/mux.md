@@ -17,7 +17,7 @@ extracted core, bounds 0.102 to 0.136%). The channel 0 estimate of the offset_si
 
 Cause: each channel has its own held-node followers and follower sinks, and their mismatch
 alone gave 0.571 mV at the held nodes (mux_offset bench, 160 samples at ss_hot), which is
-0.103% of full scale through the held gain of about 0.557 there. With the mismatch on one group
+0.10% of full scale through the held gain of 0.568 there (noise bench, schematic cell). With the mismatch on one group
 at a time (64 samples), the followers gave 0.476 mV and the sinks 0.321 mV. ss_hot has the
 lowest held gain, so the same millivolts refer to the largest input offset there.
 
@@ -44,7 +44,8 @@ other share referred to the input, and it slows the reset: attempts 2 and 3 miss
 reset_residue at ss_hot, the third although its reset switches were widened by the held
 node's growth. The pooled runs of the two were stopped once the residue had failed.
 
-What is left beside the mux is about 0.056% at ss_hot (the pooled figures with and without
-the mux's own 0.103%), mostly the current split of the N-steer switches while both conduct.
-It needs the shorter handover of the steering clock, so the offset at ss_hot stays in the
-pending list.
+What is left beside the mux is about 0.06% at ss_hot, the pooled whole-circuit figure less
+the mux's own 0.10% in root sum of squares. The device-group run at tt (design note on the
+reset, section 4) puts 0.052% in the steering switches, whose share is the current split
+while both switches of a handover conduct. Shortening that is the work of the steering
+clock, so the offset at ss_hot stays in the pending list.
