@@ -208,7 +208,7 @@ shown as not measured.
 .. begin electrical: written by make datasheet from the sign-off report
 
 The table gives each row's limit, its figure at tt and its worst figure over the corners and
-samples that the row names, from the CI run of commit 5ca7c57 on 2026-12-24. A row that this run
+samples that the row names, from the CI run of commit d675327 on 2026-12-25. A row that this run
 did not measure is marked so and has no figure.
 
 .. list-table::
@@ -241,95 +241,95 @@ did not measure is marked so and has no figure.
      - met
    * - ``inl``
      - at most 0.5
-     - 0.09485
-     - 0.13926
+     - 0.088498
+     - 0.13649
      - %
      - ramp, ss_hot
      - core extracted, the rest schematic
      - met
    * - ``inl_typ_stretch``
      - at most 0.25
-     - 0.09485
-     - 0.09485
+     - 0.088498
+     - 0.088498
      - %
      - ramp, tt
      - core extracted, the rest schematic
      - met (stretch)
    * - ``channel_offset_spread``
      - at most 0.1
-     - 0.0034131
-     - 0.0061088
+     - 0.0018767
+     - 0.0053231
      - %
      - ramp, ss_hot
      - core extracted, the rest schematic
      - met
    * - ``offset_sigma``
      - at most 0.1
-     - 0.074086
-     - 0.09519
+     - 0.069608
+     - 0.087869
      - %
      - mismatch, ss_hot, sigma of 16 samples
      - core extracted, the rest schematic
      - met
    * - ``channel_gain_spread``
      - at most 0.15
-     - 0.020256
-     - 0.027656
+     - 0.021224
+     - 0.027652
      - %
      - ramp, ss_hot
      - core extracted, the rest schematic
      - met
    * - ``gain_mismatch_sigma``
      - at most 0.15
-     - 0.16281
-     - 0.40563
+     - 0.16341
+     - 0.4027
      - %
      - mismatch, ss_cold, sigma of 16 samples
      - core extracted, the rest schematic
      - missed
    * - ``gain_40mhz``
      - at least -0.5, at most 0.5
-     - -0.15332
-     - -0.32127
+     - -0.15324
+     - -0.3212
      - dB
      - sine40, ss_cold
      - core extracted, the rest schematic
      - met
    * - ``droop``
      - at most 0.1
-     - 0.060429
-     - 0.069286
+     - 0.06082
+     - 0.069622
      - %
      - droop, ss_hot
      - core extracted, the rest schematic
      - met
    * - ``reset_residue``
      - at most 0.01
-     - 0.0069167
-     - 0.0083242
+     - 0.0069603
+     - 0.0083467
      - %
      - residue, ff_hot
      - core extracted, the rest schematic
      - met
    * - ``step_error``
      - at most 0.5
-     - 0.045882
-     - 0.069506
+     - 0.045243
+     - 0.057096
      - %
      - residue, ss_cold
      - core extracted, the rest schematic
      - met
    * - ``step_tail``
      - at most 0.1
-     - 0.092466
-     - 0.11165
+     - 0.095399
+     - 0.10753
      - %
      - residue, ss_cold
      - core extracted, the rest schematic
      - missed
    * - ``window_late``
      - at least 0.2, at most 0.3
-     - 0.24957
+     - 0.24973
      - 0.24873
      - %
      - blocks, ff_hot
@@ -337,64 +337,64 @@ did not measure is marked so and has no figure.
      - met
    * - ``mux_settling``
      - at most 0.1
-     - 0.032751
-     - 0.041285
+     - 0.032106
+     - 0.039565
      - %
      - settle, ff_hot
      - core extracted, the rest schematic
      - met
    * - ``held_cm``
      - at most 200
-     - 45.628
-     - 74.117
+     - 45.638
+     - 74.105
      - mV
      - ramp, ff_hot
      - core extracted, the rest schematic
      - met
    * - ``held_cm_vcm``
      - at most 200
-     - 109.67
-     - 139.53
+     - 109.65
+     - 139.51
      - mV
      - droop, ff_hot vcm=1.55
      - core extracted, the rest schematic
      - met
    * - ``input_cap``
      - at most 100
-     - 66.05
-     - 66.98
+     - 65.977
+     - 66.979
      - fF
      - blocks, ss_cold
      - core extracted, the rest schematic
      - met
    * - ``input_cap_change``
      - at most 1
-     - 0.17718
-     - 0.21851
+     - 0.1005
+     - 0.21208
      - fF
      - blocks, ss_cold
      - core extracted, the rest schematic
      - met
    * - ``input_noise``
      - at most 0.11
-     - 0.076107
-     - 0.088089
+     - 0.07613
+     - 0.088102
      - %
      - noise, ss_cold
      - schematic
      - met
    * - ``power``
      - at most 12
-     - 10.975
-     - 10.975
+     - 11.072
+     - 11.072
      - mW
      - ramp, tt
      - core extracted, the rest schematic
      - met
    * - ``block_power``
      - at most 12
-     - 10.794
-     - 10.794
+     - 10.894
+     - 10.894
      - mW
      - blocks, tt
      - core extracted, the rest schematic
@@ -409,24 +409,24 @@ did not measure is marked so and has no figure.
      - met
    * - ``bias_startup``
      - at most 5
-     - 0.086743
-     - 0.14046
+     - 0.90726
+     - 1.2143
      - us
      - startup, ss_hot t_ramp=1e-08
      - schematic
      - met
    * - ``model_agreement``
      - at most 0.2
-     - 0.11154
-     - 0.13266
+     - 0.11198
+     - 0.13311
      - %
      - model, ss_cold
      - model
      - met
    * - ``sfdr_stretch``
      - at least 55
-     - 61.513
-     - 56.615
+     - 61.542
+     - 56.634
      - dB
      - model, ss_hot
      - model
@@ -471,6 +471,14 @@ did not measure is marked so and has no figure.
      - seqflow, tt
      - sequencer flow
      - met
+   * - ``mux_offset_sigma``
+     - at most 0.55
+     -
+     - 0.48553
+     - mV
+     - mux_offset, ss_hot, sigma of 160 samples
+     - schematic
+     - met
 
 .. end electrical: written by make datasheet from the sign-off report
 
@@ -488,7 +496,7 @@ held value is read at the end of its hold.
 
 The table gives cell 1's held value at +0.5 V differential input when its window ends 50 ps
 late, against the same run with the window on time, at each corner, from the blocks bench (core
-extracted, the rest schematic), of the CI run of commit 5ca7c57 on 2026-12-24. The bench moves
+extracted, the rest schematic), of the CI run of commit d675327 on 2026-12-25. The bench moves
 the slot edge that ends the window, so the N-steer driver that closes this cell and the one that
 opens the next both switch 50 ps later.
 
@@ -504,26 +512,26 @@ opens the next both switch 50 ps later.
      - ff_hot
    * - held gain, held difference over input
      -
-     - 0.7
-     - 0.6976
-     - 0.5543
-     - 0.7956
+     - 0.7001
+     - 0.6977
+     - 0.5544
+     - 0.7958
    * - change of the held difference
      - uV
-     - 1747
-     - 1749
-     - 1382
+     - 1748
+     - 1750
+     - 1383
      - 1979
    * - change, share of the held value
      - %
-     - 0.4991
-     - 0.5014
+     - 0.4995
+     - 0.5018
      - 0.4989
      - 0.4975
    * - change, referred to the input
      - % FS
-     - 0.2496
-     - 0.2507
+     - 0.2497
+     - 0.2509
      - 0.2494
      - 0.2487
 
@@ -551,7 +559,7 @@ The table gives the capacitance seen at each input pin in each phase of cell 0, 
 differential input, at each corner. Each figure is the charge drawn through the pin's 50 ohm
 source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), less the
 charge of the same interval in a run without the pulse, over the step. It comes from the blocks
-bench (core extracted, the rest schematic), of the CI run of commit 5ca7c57 on 2026-12-24.
+bench (core extracted, the rest schematic), of the CI run of commit d675327 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -565,31 +573,31 @@ bench (core extracted, the rest schematic), of the CI run of commit 5ca7c57 on 2
      - ff_hot
    * - inp, cell 0 in reset
      - fF
-     - 65.87
-     - 66.76
+     - 65.88
+     - 66.77
      - 65.74
      - 64.35
    * - inp, cell 0 integrating
      - fF
-     - 66.05
+     - 65.98
      - 66.98
      - 65.77
-     - 64.39
+     - 64.38
    * - inp, cell 0 holding
      - fF
      - 65.98
      - 66.98
-     - 65.76
-     - 64.39
+     - 65.77
+     - 64.38
    * - inn, cell 0 in reset
      - fF
      - 63.69
-     - 65.26
+     - 65.25
      - 62.61
      - 61.05
    * - inn, cell 0 integrating
      - fF
-     - 63.85
+     - 63.78
      - 65.44
      - 62.62
      - 61.07
@@ -619,8 +627,8 @@ of the previous sample on the held nodes just before a window.
 .. begin steps: written by make datasheet from the sign-off report
 
 The table gives the step figures at each corner, in % of full scale referred to the input, from
-the residue bench (core extracted, the rest schematic), of the CI run of commit 5ca7c57 on
-2026-12-24.
+the residue bench (core extracted, the rest schematic), of the CI run of commit d675327 on
+2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -634,22 +642,22 @@ the residue bench (core extracted, the rest schematic), of the CI run of commit 
      - ff_hot
    * - ``step_error``
      - at most 0.5
-     - 0.04588
-     - 0.06951
-     - 0.0266
-     - 0.002398
+     - 0.04524
+     - 0.0571
+     - 0.02943
+     - 0.004029
    * - ``step_tail``
      - at most 0.1
-     - 0.09247
-     - 0.1116
-     - 0.08554
-     - 0.1024
+     - 0.0954
+     - 0.1075
+     - 0.09142
+     - 0.1032
    * - ``reset_residue``
      - at most 0.01
-     - 0.006917
-     - 0.005998
-     - 0.006597
-     - 0.008324
+     - 0.00696
+     - 0.006114
+     - 0.006404
+     - 0.008347
 
 .. end steps: written by make datasheet from the sign-off report
 
@@ -671,7 +679,7 @@ into one cell's conducting steering pair, weighted by the 10 ns window (sin(pi f
 squared, 1 kHz to 10 GHz), the held difference of a cell in reset (its kT/C, 1 kHz to 100 GHz),
 and the mux output with a held channel shown (1 kHz to 10 GHz). The three are referred to the
 input through the held gain and the mux gain that the bench measures, and added as powers.
-Figures are from the CI run of commit 5ca7c57 on 2026-12-24.
+Figures are from the CI run of commit d675327 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -694,13 +702,13 @@ Figures are from the CI run of commit 5ca7c57 on 2026-12-24.
      - 2727
      - 2923
      - 2943
-     - 2539
+     - 2538
    * - held gain, Gm T / C
      -
-     - 0.7156
-     - 0.7115
-     - 0.5678
-     - 0.8148
+     - 0.7158
+     - 0.7117
+     - 0.568
+     - 0.815
    * - front end, input-referred density at 10 MHz
      - nV/rtHz
      - 99.17
@@ -715,28 +723,28 @@ Figures are from the CI run of commit 5ca7c57 on 2026-12-24.
      - 472.8
    * - reset noise left on a cell
      - uV
-     - 96.71
-     - 81
-     - 133.9
-     - 104.5
+     - 98.87
+     - 82.64
+     - 136.7
+     - 107
    * - mux output, whole band
      - uV
-     - 240.7
-     - 206.8
-     - 383.5
-     - 261.2
+     - 240.6
+     - 206.7
+     - 383
+     - 261
    * - one sample, all three
      - uV
-     - 761.1
-     - 880.9
-     - 676.5
-     - 550.1
+     - 761.3
+     - 881
+     - 676.8
+     - 550.5
    * - one sample, all three
      - % FS
-     - 0.07611
-     - 0.08809
-     - 0.06765
-     - 0.05501
+     - 0.07613
+     - 0.0881
+     - 0.06768
+     - 0.05505
 
 .. end noise: written by make datasheet from the sign-off report
 
@@ -756,7 +764,7 @@ the input source and anything after outp and outn.
 The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) and 100
 MS/s, from the blocks bench (core extracted, the rest schematic), which feeds each block from
 its own supply, and the whole circuit's from the power row of the ramp bench (core extracted,
-the rest schematic), both of the CI run of commit 5ca7c57 on 2026-12-24.
+the rest schematic), both of the CI run of commit d675327 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -770,7 +778,7 @@ the rest schematic), both of the CI run of commit 5ca7c57 on 2026-12-24.
      - 2.74
    * - mux, held-node followers and output pair
      - vdd
-     - 6.40
+     - 6.50
    * - N-steer drivers (four)
      - vdd
      - 0.34
@@ -788,10 +796,10 @@ the rest schematic), both of the CI run of commit 5ca7c57 on 2026-12-24.
      - 0.01
    * - blocks together
      -
-     - 10.79
+     - 10.89
    * - whole circuit, power row (ramp bench)
      - vdd, vddl
-     - 10.98
+     - 11.07
    * - rest: sequencer, clock cell and the difference between the benches
      - vddl, vdd
      - 0.18
@@ -854,7 +862,7 @@ The table gives the controls of cell k.
 Each plot names its run and its netlist in its title.
 
 The transfer and INL of the ramp at tt are shown below, drawn by make datasheet-plots from the
-ramp run at tt of the CI run of commit 5ca7c57 (extracted core, the rest schematic).
+ramp run at tt of the CI run of commit d675327 (extracted core, the rest schematic).
 
 .. image:: ramp_tt.png
    :width: 90%
@@ -868,7 +876,7 @@ make gain-plot runs it). The 0.5 dB lines are the limits of the gain_40mhz row.
 
 The mux output after each select edge of full-scale steps between consecutive channels is
 shown below, drawn by make datasheet-plots from the settle run at tt of the CI run of commit
-5ca7c57 (extracted core, the rest schematic). Each trace is taken against its own value 9 ns after the select edge,
+d675327 (extracted core, the rest schematic). Each trace is taken against its own value 9 ns after the select edge,
 and the red line marks the read-out at 8 ns.
 
 .. image:: settle_tt.png

@@ -319,9 +319,9 @@ unless the entry names another run.
      - Slot lines from sources in the mismatch bench once R34 holds; every planted fault aimed
        at a short bench.
      - README run-time table from the CI run. Open, in the pending list (ci-time): the CI run
-       of 5ca7c57 (by hand, fresh clone) took 58 minutes and 370 CPU-minutes with the model
-       bench, its planted fault, the blocks and noise benches and the flow, make test running
-       beside the sign-off.
+       of d675327 (by hand, fresh clone) took 64 minutes and 401 CPU-minutes with the model
+       bench, its planted fault, the blocks, noise and mux_offset benches and the flow, make
+       test running beside the sign-off.
    * - R38
      - After a full-scale step the samples of one cell drift by 0.013 to 0.043% over 40 ns with
        every rail forced, and the source is not found.

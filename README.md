@@ -39,41 +39,42 @@ benches and the stock OpenROAD flow. The table is written by `make results` from
 report of the CI run that it names.
 
 <!-- begin results: written by make results from the sign-off report -->
-The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit 5ca7c57 on 2026-12-24.
+The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit d675327 on 2026-12-25.
 
 | row | limit | typical | worst | unit | where worst | status | what it is |
 |---|---|---|---|---|---|---|---|
 | function_tt | at most 0 | 0 | 0 |  | tt | met on the schematic | read-out samples of a 64-slot differential ramp, shown by the mux in sequencer order, that miss the input's window mean by more than 1% of full scale after one common gain and offset fit |
 | function | at most 0 | 0 | 0 |  | tt | met on the schematic | the same count at every corner |
-| inl | at most 0.5 | 0.09485 | 0.13926 | % | ss_hot | met on the schematic | largest deviation of a channel's read-out samples from that channel's least-squares line, over a +-0.5 V differential ramp at 100 MS/s |
-| offset_sigma | at most 0.1 | 0.074086 | 0.09519 | % | ss_hot, sigma of 16 samples | met on the schematic | channel 0 offset through the mux less the mean of the four, times sqrt(4/3), zero differential input, before any trim |
-| gain_mismatch_sigma | at most 0.15 | 0.16281 | 0.40563 | % | ss_cold, sigma of 16 samples | missed on the schematic | channel 0 gain less the mean of the four, relative to that mean, times sqrt(4/3) |
-| gain_40mhz | at least -0.5, at most 0.5 | -0.15332 | -0.32127 | dB | ss_cold | met on the schematic | gain at 40 MHz relative to DC, less 20 log10 of sin(pi f T)/(pi f T) with T = 10 ns (-2.42 dB) |
-| droop | at most 0.1 | 0.060429 | 0.069286 | % | ss_hot | met on the schematic | change of the held differential value over the 20 ns hold at full-scale input; the specification names 125 C and the fast corner, and every corner is held |
-| mux_settling | at most 0.1 | 0.032751 | 0.041285 | % | ff_hot | met on the schematic | output error 8 ns after select, after a full-scale step between consecutive channels, against the value that the same channel shows after a long dwell |
-| power | at most 12 | 10.975 | 10.975 | mW | tt | met on the schematic | mean power from vdd and vddl together over whole 40 ns cycles at 100 MS/s |
-| held_cm | at most 200 | 45.628 | 74.117 | mV | ff_hot | met on the schematic | largest distance of a held sample's common mode from the nominal held common mode stated in the datasheet |
-| inl_typ_stretch | at most 0.25 | 0.09485 | 0.09485 | % | tt | met on the schematic (stretch) | inl_typ_stretch |
+| inl | at most 0.5 | 0.088498 | 0.13649 | % | ss_hot | met on the schematic | largest deviation of a channel's read-out samples from that channel's least-squares line, over a +-0.5 V differential ramp at 100 MS/s |
+| offset_sigma | at most 0.1 | 0.069608 | 0.087869 | % | ss_hot, sigma of 16 samples | met on the schematic | channel 0 offset through the mux less the mean of the four, times sqrt(4/3), zero differential input, before any trim |
+| gain_mismatch_sigma | at most 0.15 | 0.16341 | 0.4027 | % | ss_cold, sigma of 16 samples | missed on the schematic | channel 0 gain less the mean of the four, relative to that mean, times sqrt(4/3) |
+| gain_40mhz | at least -0.5, at most 0.5 | -0.15324 | -0.3212 | dB | ss_cold | met on the schematic | gain at 40 MHz relative to DC, less 20 log10 of sin(pi f T)/(pi f T) with T = 10 ns (-2.42 dB) |
+| droop | at most 0.1 | 0.06082 | 0.069622 | % | ss_hot | met on the schematic | change of the held differential value over the 20 ns hold at full-scale input; the specification names 125 C and the fast corner, and every corner is held |
+| mux_settling | at most 0.1 | 0.032106 | 0.039565 | % | ff_hot | met on the schematic | output error 8 ns after select, after a full-scale step between consecutive channels, against the value that the same channel shows after a long dwell |
+| power | at most 12 | 11.072 | 11.072 | mW | tt | met on the schematic | mean power from vdd and vddl together over whole 40 ns cycles at 100 MS/s |
+| held_cm | at most 200 | 45.638 | 74.105 | mV | ff_hot | met on the schematic | largest distance of a held sample's common mode from the nominal held common mode stated in the datasheet |
+| inl_typ_stretch | at most 0.25 | 0.088498 | 0.088498 | % | tt | met on the schematic (stretch) | inl_typ_stretch |
 | loop_phase_margin | at least 60 | 69.52 | 64.049 | deg | ff_hot | met on the schematic | smallest phase margin over every feedback loop of the design, loaded as in the circuit |
-| bias_startup | at most 5 | 0.086743 | 0.14046 | us | ss_hot t_ramp=1e-08 | met on the schematic | time from the supply passing 90% until every bias current of the generator stays within 5% of its final value, for a 10 ns and a 100 us supply ramp |
-| model_agreement | at most 0.2 | 0.11154 | 0.13266 | % | ss_cold | met on the schematic | largest difference between the model's and the transistors' sampled values on a 16-step ramp, with the model's parameters taken from block simulations at the same corner |
-| sfdr_stretch | at least 55 | 61.513 | 56.615 | dB | ss_hot | met on the schematic (stretch) | spurious-free dynamic range of the model for a 12.5 MHz full-scale input |
+| bias_startup | at most 5 | 0.90726 | 1.2143 | us | ss_hot t_ramp=1e-08 | met on the schematic | time from the supply passing 90% until every bias current of the generator stays within 5% of its final value, for a 10 ns and a 100 us supply ramp |
+| model_agreement | at most 0.2 | 0.11198 | 0.13311 | % | ss_cold | met on the schematic | largest difference between the model's and the transistors' sampled values on a 16-step ramp, with the model's parameters taken from block simulations at the same corner |
+| sfdr_stretch | at least 55 | 61.542 | 56.634 | dB | ss_hot | met on the schematic (stretch) | spurious-free dynamic range of the model for a 12.5 MHz full-scale input |
 | sequencer_bench | at most 0 | 0 | 0 |  | tt | met | failed checks of the self-checking bench around the model |
 | sequencer_reset | at most 0 | 0 | 0 |  | tt | met | output bits that are unknown after reset, in Icarus |
 | sequencer_routing | at most 0 | 0 | 0 |  | tt | met | routing and DRC violations left by the stock OpenROAD flow |
 | sequencer_setup | at least 0 | 1.8319 | 1.8319 | ns | tt | met | worst setup slack over the slow and fast corners with a 5% derate |
 | sequencer_hold | at least 0 | 0.0975 | 0.0975 | ns | tt | met | worst hold slack over the slow and fast corners with a 5% derate |
-| channel_offset_spread | at most 0.1 | 0.0034131 | 0.0061088 | % | ss_hot | met on the schematic | largest channel offset from the mean of the four, from each channel's own line on the ramp; a fixed offset between channels passes the sigma row |
-| channel_gain_spread | at most 0.15 | 0.020256 | 0.027656 | % | ss_hot | met on the schematic | largest channel gain deviation from the mean of the four, from each channel's own line on the ramp |
-| reset_residue | at most 0.01 | 0.0069167 | 0.0083242 | % | ff_hot | met on the schematic | held-node residue, cp - cn just before a window after a full-scale sample of the other sign against the same after a sample of the same sign, every cell at every sign change, referred to the input, at 45% clock duty |
-| held_cm_vcm | at most 200 | 109.67 | 139.53 | mV | ff_hot vcm=1.55 | met on the schematic | held common mode at the ends of the input common-mode range, full-scale input |
-| step_error | at most 0.5 | 0.045882 | 0.069506 | % | ss_cold | met on the schematic | read-out error of the first window after a full-scale input step, against the settled read-outs of that cell at the new level, referred to the input; held to the INL limit, so that a sample after a step is as good as one on a ramp |
-| step_tail | at most 0.1 | 0.092466 | 0.11165 | % | ss_cold | missed on the schematic | largest drift of one cell's read-out samples at one input level, after start-up and after each full-scale step, referred to the input; held to 0.1% of full scale, as droop, mux settling and offset are |
-| window_late | at least 0.2, at most 0.3 | 0.24957 | 0.24873 | % | ff_hot | met on the schematic | change of the held value, referred to the input, when the end of a window at full-scale input comes 50 ps late; integration makes it 0.5 V x 50 ps / 10 ns = 0.25% of full scale, and 20% is left for the shape of the handover |
-| input_cap | at most 100 | 66.05 | 66.98 | fF | ss_cold | met on the schematic | largest capacitance at inp or inn in the reset, integrate and hold slots of a cell, from the charge of each edge of a 20 mV pulse through 50 ohm; the triode gate (9.6 um2 at 4.65 fF/um2) and 20 fF of wiring give about 65 fF, and 35 fF is left for overlap and fringe |
-| input_cap_change | at most 1 | 0.17718 | 0.21851 | fF | ss_cold | met on the schematic | largest change of the capacitance at inp or inn between the reset, integrate and hold slots; 1 fF is under 2% of the input capacitance, where a switched-capacitor input would add and remove its 2 pF hold capacitor |
-| block_power | at most 12 | 10.794 | 10.794 | mW | tt | met on the schematic | power of the front end, the mux and the switch drivers, each on its own supply, at 100 MS/s; the sequencer is not in this bench |
-| input_noise | at most 0.11 | 0.076107 | 0.088089 | % | ss_cold | met on the schematic | rms noise of one sample referred to the input, an estimate from .noise (ngspice has no periodic noise analysis): the front end into one cell weighted by the 10 ns window, the reset noise left on a cell, and the mux output over its whole band; held below the quantization noise of 8 bits (0.113%), the resolution that the 0.5% INL limit supports |
+| channel_offset_spread | at most 0.1 | 0.0018767 | 0.0053231 | % | ss_hot | met on the schematic | largest channel offset from the mean of the four, from each channel's own line on the ramp; a fixed offset between channels passes the sigma row |
+| channel_gain_spread | at most 0.15 | 0.021224 | 0.027652 | % | ss_hot | met on the schematic | largest channel gain deviation from the mean of the four, from each channel's own line on the ramp |
+| mux_offset_sigma | at most 0.55 |  | 0.48553 | mV | ss_hot, sigma of 160 samples | met on the schematic | the mux alone at its operating point: channel 0 offset less the mean of the four, times sqrt(4/3), referred to the held nodes; 0.55 mV is 0.1% of full scale through a held gain of 0.55, just under the lowest of the corners (0.568 at ss_hot, noise bench), so the mux alone meets the channel offset limit |
+| reset_residue | at most 0.01 | 0.0069603 | 0.0083467 | % | ff_hot | met on the schematic | held-node residue, cp - cn just before a window after a full-scale sample of the other sign against the same after a sample of the same sign, every cell at every sign change, referred to the input, at 45% clock duty |
+| held_cm_vcm | at most 200 | 109.65 | 139.51 | mV | ff_hot vcm=1.55 | met on the schematic | held common mode at the ends of the input common-mode range, full-scale input |
+| step_error | at most 0.5 | 0.045243 | 0.057096 | % | ss_cold | met on the schematic | read-out error of the first window after a full-scale input step, against the settled read-outs of that cell at the new level, referred to the input; held to the INL limit, so that a sample after a step is as good as one on a ramp |
+| step_tail | at most 0.1 | 0.095399 | 0.10753 | % | ss_cold | missed on the schematic | largest drift of one cell's read-out samples at one input level, after start-up and after each full-scale step, referred to the input; held to 0.1% of full scale, as droop, mux settling and offset are |
+| window_late | at least 0.2, at most 0.3 | 0.24973 | 0.24873 | % | ff_hot | met on the schematic | change of the held value, referred to the input, when the end of a window at full-scale input comes 50 ps late; integration makes it 0.5 V x 50 ps / 10 ns = 0.25% of full scale, and 20% is left for the shape of the handover |
+| input_cap | at most 100 | 65.977 | 66.979 | fF | ss_cold | met on the schematic | largest capacitance at inp or inn in the reset, integrate and hold slots of a cell, from the charge of each edge of a 20 mV pulse through 50 ohm; the triode gate (9.6 um2 at 4.65 fF/um2) and 20 fF of wiring give about 65 fF, and 35 fF is left for overlap and fringe |
+| input_cap_change | at most 1 | 0.1005 | 0.21208 | fF | ss_cold | met on the schematic | largest change of the capacitance at inp or inn between the reset, integrate and hold slots; 1 fF is under 2% of the input capacitance, where a switched-capacitor input would add and remove its 2 pF hold capacitor |
+| block_power | at most 12 | 10.894 | 10.894 | mW | tt | met on the schematic | power of the front end, the mux and the switch drivers, each on its own supply, at 100 MS/s; the sequencer is not in this bench |
+| input_noise | at most 0.11 | 0.07613 | 0.088102 | % | ss_cold | met on the schematic | rms noise of one sample referred to the input, an estimate from .noise (ngspice has no periodic noise analysis): the front end into one cell weighted by the 10 ns window, the reset noise left on a cell, and the mux output over its whole band; held below the quantization noise of 8 bits (0.113%), the resolution that the 0.5% INL limit supports |
 <!-- end results: written by make results from the sign-off report -->
 
 The transfer and INL of the ramp at tt (extracted core) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the CI run named in the table. `make ramp-plot` makes the same plot from a fresh run, in `build/ramp_tt.png`.
@@ -161,22 +162,23 @@ holds both stand-ins to the sequencer's timing.
 <!-- begin run times: written by make results from the sign-off report -->
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| blocks | 4 | 1.6 | 6.5 |
-| droop | 12 | 1.4 | 16.5 |
-| mismatch | 64 | 2.6 | 169.4 |
-| model | 4 | 5.4 | 21.6 |
-| noise | 4 | 0.1 | 0.3 |
-| ramp | 4 | 19.9 | 79.6 |
-| residue | 4 | 7.9 | 31.4 |
+| blocks | 4 | 2.0 | 8.0 |
+| droop | 12 | 1.5 | 17.5 |
+| mismatch | 64 | 2.8 | 177.3 |
+| model | 4 | 5.9 | 23.7 |
+| mux_offset | 160 | 0.0 | 4.9 |
+| noise | 4 | 0.1 | 0.4 |
+| ramp | 4 | 21.4 | 85.5 |
+| residue | 4 | 8.3 | 33.1 |
 | seqbench | 1 | 0.1 | 0.1 |
 | seqflow | 1 | 1.6 | 1.6 |
-| settle | 4 | 3.1 | 12.4 |
-| sine40 | 4 | 6.0 | 24.1 |
-| stability | 4 | 0.2 | 0.7 |
-| startup | 8 | 0.0 | 0.2 |
-| all benches | | | 364 |
+| settle | 4 | 3.0 | 11.9 |
+| sine40 | 4 | 6.1 | 24.4 |
+| stability | 4 | 0.2 | 0.9 |
+| startup | 8 | 0.0 | 0.3 |
+| all benches | | | 389 |
 
-The whole CI run took 58 minutes of wall time on 8 cores and 370 CPU-minutes, the planted faults and the tests included. On 2 cores it would take at least 185 minutes.
+The whole CI run took 64 minutes of wall time on 8 cores and 401 CPU-minutes, the planted faults and the tests included. On 2 cores it would take at least 200 minutes.
 <!-- end run times: written by make results from the sign-off report -->
 
 ## 6 Repository
