@@ -22,6 +22,8 @@ XBIAS vdd 0 vcm nb pb pcm vds bias
 .nodeset v(nb)=1.058 v(pb)=2.161 v(pcm)=2.227 v(vds)=0.205
 
 * every held node at the nominal held common mode
+* Sources stand for the held capacitors at rest: the follower gates draw no
+* current, and the AC run below needs a driven node to read the follower's load.
 VHP0 cp0 0 {vheld} AC 1
 VHN0 cn0 0 {vheld}
 VHP1 cp1 0 {vheld}

@@ -23,7 +23,7 @@ lowest held gain, so the same millivolts refer to the largest input offset there
 
 Fix: the sinks were given four times the gate area at the same W/L, 60u/4u in place of 30u/2u,
 which leaves them 0.160 mV (group run) and the mux 0.495 mV pooled (0.486 mV on channel 0).
-Their gates add about 7 pF to nb, and the startup bench now carries the mux's sinks and output
+Their gates add about 7 pF to nb (1,440 um2 at about 4.9 fF/um2, a hand estimate), and the startup bench now carries the mux's sinks and output
 sources as loads: the bias settles in 1.2 us at ss_hot against the 5 us held. The mux draws
 1.92 mA in place of 1.89 mA at tt (mux bench).
 
