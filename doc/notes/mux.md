@@ -16,19 +16,23 @@ extracted core, bounds 0.102 to 0.136%). The channel 0 estimate of the offset_si
 0.095% on its 16 samples, a low draw.
 
 Cause: each channel has its own held-node followers and follower sinks, and their mismatch
-alone gave 0.571 mV at the held nodes (mux_offset bench, 160 samples at ss_hot), which is
-0.10% of full scale through the held gain of 0.568 there (noise bench, schematic cell). With the mismatch on one group
-at a time (64 samples), the followers gave 0.476 mV and the sinks 0.321 mV. ss_hot has the
-lowest held gain, so the same millivolts refer to the largest input offset there.
+alone gave 0.571 mV at the held nodes (mux_offset bench, 160 samples at ss_hot), which is 0.10%
+of full scale through the held gain of 0.568 there (noise bench, schematic cell). With the
+mismatch on one group at a time (64 samples), the followers gave 0.476 mV and the sinks 0.321
+mV. ss_hot has the lowest held gain, so the same millivolts refer to the largest input offset
+there.
 
 Fix: the sinks were given four times the gate area at the same W/L, 60u/4u in place of 30u/2u,
 which leaves them 0.160 mV (group run) and the mux 0.495 mV pooled (0.486 mV on channel 0).
-Their gates add about 7 pF to nb (1,440 um2 at about 4.9 fF/um2, a hand estimate), and the startup bench now carries the mux's sinks and output
-sources as loads: the bias settles in 1.2 us at ss_hot against the 5 us held. The mux draws
-1.92 mA in place of 1.89 mA at tt (mux bench).
+Their gates add about 7 pF to nb (1,440 um2 at about 4.9 fF/um2, a hand estimate), and the
+startup bench now carries the mux's sinks and output sources as loads: the bias settles in 1.2
+us at ss_hot against the 5 us held. The mux draws 1.92 mA in place of 1.89 mA at tt (mux
+bench).
 
 The table below gives the three attempts, each at ss_hot by hand through `signoff sim` on the
-extracted core. The pooled figure is the whole circuit's (make offset-pooled).
+extracted core. The pooled figure is the whole circuit's (make offset-pooled). The residue
+before the change is that of the CI run of 5ca7c57, and attempt 1's agrees with the CI run of
+d675327.
 
 | Attempt                                            | Mux alone, pooled | Follower load | Whole circuit, pooled | reset_residue |
 |----------------------------------------------------|-------------------|---------------|-----------------------|---------------|
@@ -41,11 +45,11 @@ The follower's offset is set by its threshold mismatch, so it falls as the squar
 gate area (600u/2u and 1200u/1u both gave 0.33 to 0.34 mV), while its load on the held node
 grows with the area at about 0.9 fF/um2. That load lowers the held gain, which raises every
 other share referred to the input, and it slows the reset: attempts 2 and 3 missed
-reset_residue at ss_hot, the third although its reset switches were widened by the held
-node's growth. The pooled runs of the two were stopped once the residue had failed.
+reset_residue at ss_hot, the third although its reset switches were widened by the held node's
+growth. The pooled runs of the two were stopped once the residue had failed.
 
-What is left beside the mux is about 0.06% at ss_hot, the pooled whole-circuit figure less
-the mux's own 0.10% in root sum of squares. The device-group run at tt (design note on the
-reset, section 4) puts 0.052% in the steering switches, whose share is the current split
-while both switches of a handover conduct. Shortening that is the work of the steering
-clock, so the offset at ss_hot stays in the pending list.
+What is left beside the mux is about 0.06% at ss_hot, the pooled whole-circuit figure less the
+mux's own 0.10% in root sum of squares. The device-group run at tt (design note on the reset,
+section 4) puts 0.052% in the steering switches, whose share is the current split while both
+switches of a handover conduct. Shortening that is the work of the steering clock, so the
+offset at ss_hot stays in the pending list.
