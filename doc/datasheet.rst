@@ -16,12 +16,16 @@ to 3.6 V and cap_cmim capacitors, and the phase sequencer uses the kit's standar
 1.08 to 1.32 V.
 
 A regulated triode transconductor turns the input into a pair of currents. Current-steering
-switches pour them into one of four discharged capacitor cells for one 10 ns slot, so each held
-value is the mean of the input over its window. An early or late window edge therefore moves
-the held value by the input times the edge error over 10 ns, whatever the input's slope, and
-the input sees only the transconductor's gates in every slot. Common mode is held by fixed
-current sources ratioed to the bias generator, without feedback. A source-follower mux shows
-each cell for 10 ns into 1 pF.
+switches pour them into one of four discharged capacitor cells for one 10 ns slot, so each
+held value is the mean over its window of the input as the transconductor passes it on. At
+tt the transconductor's current lags the input by 0.60 ns: after a delay of 0.074 ns, 48% of
+a step follows with a time constant of 0.022 ns and 52% with one of 1.00 ns (front_step
+bench, transconductor schematic, make model-params at commit 31290b6). Because the held
+value is a window mean, an early or late window edge moves it by the input times the edge
+error over 10 ns, whatever the input's slope, and the input sees only the transconductor's
+gates in every slot. Common mode is held by fixed current sources ratioed to the bias
+generator, without feedback. The held common mode is nominally 1.75 V. A source-follower mux
+shows each cell for 10 ns into 1 pF.
 
 1.1 Block diagram
 -----------------
@@ -619,10 +623,13 @@ differs by a few femtofarads at full-scale input, because the two triode gates t
 -----------------------------------
 
 The residue bench changes the input from +0.5 V to -0.5 V differential and back, nine slots
-apart, with the sequencer's transistor netlist at 45% clock duty. Its step error is the read-out of
-the first window after a step against the settled read-outs of that cell at the new level,
-its tail the largest drift of one cell's read-outs at one level, and its residue what is left
-of the previous sample on the held nodes just before a window.
+apart, each in the middle of a window, half a slot before the next window opens, with the
+sequencer's transistor netlist at 45% clock duty. Its step error is the read-out of the
+first window after a step against the settled read-outs of that cell at the new level, its
+tail the largest drift of one cell's read-outs at one level, and its residue what is left of
+the previous sample on the held nodes just before a window. A step that comes just before a
+window opens is still settling in that window, whose read-out then misses the step_error
+limit.
 
 .. begin steps: written by make datasheet from the sign-off report
 

@@ -362,3 +362,9 @@ unless the entry names another run.
      - minor
      - Sinks at four times the area.
      - mux_offset_sigma; make offset-pooled. Open: 0.112%, in the pending list.
+   * - R43
+     - A full-scale step just before a window opens is still settling in that window, which
+       misses step_error.
+     - minor
+     - The row and the datasheet say where the steps fall.
+     - No bench runs it; datasheet section 4.3 states it.

@@ -68,7 +68,7 @@ The table gives each row's figure at tt and its worst over the corners and sampl
 | mux_offset_sigma | at most 0.55 |  | 0.48553 | mV | ss_hot, sigma of 160 samples | met on the schematic | the mux alone at its operating point: channel 0 offset less the mean of the four, times sqrt(4/3), referred to the held nodes; 0.55 mV is 0.1% of full scale through a held gain of 0.55, just under the lowest of the corners (0.568 at ss_hot, noise bench), so the mux alone meets the channel offset limit |
 | reset_residue | at most 0.01 | 0.0069603 | 0.0083467 | % | ff_hot | met on the schematic | held-node residue, cp - cn just before a window after a full-scale sample of the other sign against the same after a sample of the same sign, every cell at every sign change, referred to the input, at 45% clock duty |
 | held_cm_vcm | at most 200 | 109.65 | 139.51 | mV | ff_hot vcm=1.55 | met on the schematic | held common mode at the ends of the input common-mode range, full-scale input |
-| step_error | at most 0.5 | 0.045243 | 0.057096 | % | ss_cold | met on the schematic | read-out error of the first window after a full-scale input step, against the settled read-outs of that cell at the new level, referred to the input; held to the INL limit, so that a sample after a step is as good as one on a ramp |
+| step_error | at most 0.5 | 0.045243 | 0.057096 | % | ss_cold | met on the schematic | read-out error of the first window after a full-scale input step, against the settled read-outs of that cell at the new level, referred to the input; held to the INL limit, for a step in the middle of the window before it. A step just before a window opens leaves that window beyond this limit |
 | step_tail | at most 0.1 | 0.095399 | 0.10753 | % | ss_cold | missed on the schematic | largest drift of one cell's read-out samples at one input level, after start-up and after each full-scale step, referred to the input; held to 0.1% of full scale, as droop, mux settling and offset are |
 | window_late | at least 0.2, at most 0.3 | 0.24973 | 0.24873 | % | ff_hot | met on the schematic | change of the held value, referred to the input, when the end of a window at full-scale input comes 50 ps late; integration makes it 0.5 V x 50 ps / 10 ns = 0.25% of full scale, and 20% is left for the shape of the handover |
 | input_cap | at most 100 | 65.977 | 66.979 | fF | ss_cold | met on the schematic | largest capacitance at inp or inn in the reset, integrate and hold slots of a cell, from the charge of each edge of a 20 mV pulse through 50 ohm; the triode gate (9.6 um2 at 4.65 fF/um2) and 20 fF of wiring give about 65 fF, and 35 fF is left for overlap and fringe |
