@@ -212,7 +212,7 @@ shown as not measured.
 .. begin electrical: written by make datasheet from the sign-off report
 
 The table gives each row's limit, its figure at tt and its worst figure over the corners and
-samples that the row names, from the CI run of commit d4bdd34 on 2026-12-25. A row that this run
+samples that the row names, from the CI run of commit 5bbd254 on 2026-12-25. A row that this run
 did not measure is marked so and has no figure.
 
 .. list-table::
@@ -504,7 +504,7 @@ held value is read at the end of its hold.
 
 The table gives cell 1's held value at +0.5 V differential input when its window ends 50 ps
 late, against the same run with the window on time, at each corner, from the blocks bench (core
-extracted, the rest schematic), of the CI run of commit d4bdd34 on 2026-12-25. The bench moves
+extracted, the rest schematic), of the CI run of commit 5bbd254 on 2026-12-25. The bench moves
 the slot edge that ends the window, so the N-steer driver that closes this cell and the one that
 opens the next both switch 50 ps later.
 
@@ -567,7 +567,7 @@ The table gives the capacitance seen at each input pin in each phase of cell 0, 
 differential input, at each corner. Each figure is the charge drawn through the pin's 50 ohm
 source in the 2 ns after each edge of a 20 mV pulse (of opposite sign at the two pins), less the
 charge of the same interval in a run without the pulse, over the step. It comes from the blocks
-bench (core extracted, the rest schematic), of the CI run of commit d4bdd34 on 2026-12-25.
+bench (core extracted, the rest schematic), of the CI run of commit 5bbd254 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -638,7 +638,7 @@ limit.
 .. begin steps: written by make datasheet from the sign-off report
 
 The table gives the step figures at each corner, in % of full scale referred to the input, from
-the residue bench (core extracted, the rest schematic), of the CI run of commit d4bdd34 on
+the residue bench (core extracted, the rest schematic), of the CI run of commit 5bbd254 on
 2026-12-25.
 
 .. list-table::
@@ -690,7 +690,7 @@ into one cell's conducting steering pair, weighted by the 10 ns window (sin(pi f
 squared, 1 kHz to 10 GHz), the held difference of a cell in reset (its kT/C, 1 kHz to 100 GHz),
 and the mux output with a held channel shown (1 kHz to 10 GHz). The three are referred to the
 input through the held gain and the mux gain that the bench measures, and added as powers.
-Figures are from the CI run of commit d4bdd34 on 2026-12-25.
+Figures are from the CI run of commit 5bbd254 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -775,7 +775,7 @@ the input source and anything after outp and outn.
 The table gives each block's mean power over one 40 ns cycle at tt (3.3 V, 1.2 V, 27 C) and 100
 MS/s, from the blocks bench (core extracted, the rest schematic), which feeds each block from
 its own supply, and the whole circuit's from the power row of the ramp bench (core extracted,
-the rest schematic), both of the CI run of commit d4bdd34 on 2026-12-25.
+the rest schematic), both of the CI run of commit 5bbd254 on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -873,7 +873,7 @@ The table gives the controls of cell k.
 Each plot names its run and its netlist in its title.
 
 The transfer and INL of the ramp at tt are shown below, drawn by make datasheet-plots from the
-ramp run at tt of the CI run of commit d4bdd34 (extracted core, the rest schematic).
+ramp run at tt of the CI run of commit 5bbd254 (extracted core, the rest schematic).
 
 .. image:: ramp_tt.png
    :width: 90%
@@ -887,7 +887,7 @@ make gain-plot runs it). The 0.5 dB lines are the limits of the gain_40mhz row.
 
 The mux output after each select edge of full-scale steps between consecutive channels is
 shown below, drawn by make datasheet-plots from the settle run at tt of the CI run of commit
-d4bdd34 (extracted core, the rest schematic). Each trace is taken against its own value 9 ns after the select edge,
+5bbd254 (extracted core, the rest schematic). Each trace is taken against its own value 9 ns after the select edge,
 and the red line marks the read-out at 8 ns.
 
 .. image:: settle_tt.png

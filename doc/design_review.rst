@@ -319,7 +319,7 @@ unless the entry names another run.
      - Slot lines from sources in the mismatch bench once R34 holds; every planted fault aimed
        at a short bench.
      - README run-time table from the CI run. Open, in the pending list (ci-time): the CI run
-       of d4bdd34 (by hand, fresh clone) took 57 minutes and 369 CPU-minutes with the model
+       of 5bbd254 (by hand, fresh clone) took 55 minutes and 371 CPU-minutes with the model
        bench, its planted fault, the blocks, noise and mux_offset benches and the flow, make
        test running beside the sign-off.
    * - R38

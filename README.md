@@ -39,7 +39,7 @@ benches and the stock OpenROAD flow. The table is written by `make results` from
 report of the CI run that it names.
 
 <!-- begin results: written by make results from the sign-off report -->
-The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit d4bdd34 on 2026-12-25.
+The table gives each row's figure at tt and its worst over the corners and samples that the row names, from the CI run of commit 5bbd254 on 2026-12-25.
 
 | row | limit | typical | worst | unit | where worst | status | what it is |
 |---|---|---|---|---|---|---|---|
@@ -164,23 +164,23 @@ holds both stand-ins to the sequencer's timing.
 <!-- begin run times: written by make results from the sign-off report -->
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| blocks | 4 | 1.6 | 6.4 |
-| droop | 12 | 1.1 | 13.7 |
-| mismatch | 64 | 2.4 | 151.5 |
-| model | 4 | 5.0 | 20.2 |
-| mux_offset | 160 | 0.0 | 3.8 |
+| blocks | 4 | 1.6 | 6.5 |
+| droop | 12 | 1.2 | 14.7 |
+| mismatch | 64 | 2.6 | 163.7 |
+| model | 4 | 4.8 | 19.0 |
+| mux_offset | 160 | 0.0 | 3.4 |
 | noise | 4 | 0.1 | 0.3 |
-| ramp | 4 | 18.8 | 75.0 |
-| residue | 4 | 6.8 | 27.4 |
+| ramp | 4 | 19.2 | 76.8 |
+| residue | 4 | 6.7 | 26.9 |
 | seqbench | 1 | 0.1 | 0.1 |
-| seqflow | 1 | 1.6 | 1.6 |
-| settle | 4 | 3.0 | 11.8 |
-| sine40 | 4 | 5.1 | 20.5 |
-| stability | 4 | 0.2 | 0.7 |
+| seqflow | 1 | 1.5 | 1.5 |
+| settle | 4 | 2.8 | 11.0 |
+| sine40 | 4 | 5.1 | 20.4 |
+| stability | 4 | 0.1 | 0.5 |
 | startup | 8 | 0.0 | 0.2 |
-| all benches | | | 333 |
+| all benches | | | 345 |
 
-The whole CI run took 57 minutes of wall time on 8 cores and 369 CPU-minutes, the planted faults and the tests included. On 2 cores it would take at least 185 minutes.
+The whole CI run took 55 minutes of wall time on 8 cores and 371 CPU-minutes, the planted faults and the tests included. On 2 cores it would take at least 185 minutes.
 <!-- end run times: written by make results from the sign-off report -->
 
 ## 6 Repository
