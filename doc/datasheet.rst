@@ -487,8 +487,8 @@ did not measure is marked so and has no figure.
 .. end electrical: written by make datasheet from the sign-off report
 
 The channel offset sigma pooled over the four channels misses the 0.1% limit at ss_hot
-(0.112%, make offset-pooled, 32 samples, extracted core), although the offset_sigma row's
-channel 0 estimate on 16 samples meets it.
+(0.112%, make offset-pooled on the circuit of commit 3186769, 32 samples, extracted core),
+although the offset_sigma row's channel 0 estimate on 16 samples meets it.
 
 4.1 Held value against window timing
 ------------------------------------

@@ -77,7 +77,7 @@ The table gives each row's figure at tt and its worst over the corners and sampl
 | input_noise | at most 0.11 | 0.07613 | 0.088102 | % | ss_cold | met on the schematic | rms noise of one sample referred to the input, an estimate from .noise (ngspice has no periodic noise analysis): the front end into one cell weighted by the 10 ns window, the reset noise left on a cell, and the mux output over its whole band; held below the quantization noise of 8 bits (0.113%), the resolution that the 0.5% INL limit supports |
 <!-- end results: written by make results from the sign-off report -->
 
-The channel offset sigma pooled over the four channels misses the 0.1% limit at ss_hot (0.112%, make offset-pooled, 32 samples, extracted core), although the offset_sigma row's channel 0 estimate on 16 samples meets it.
+The channel offset sigma pooled over the four channels misses the 0.1% limit at ss_hot (0.112%, make offset-pooled on the circuit of commit 3186769, 32 samples, extracted core), although the offset_sigma row's channel 0 estimate on 16 samples meets it.
 
 The transfer and INL of the ramp at tt (extracted core) are shown below, plotted by `scripts/plot_ramp.py` from the ramp run at tt of the CI run named in the table. `make ramp-plot` makes the same plot from a fresh run, in `build/ramp_tt.png`.
 
